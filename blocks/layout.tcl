@@ -1,0 +1,33 @@
+# Magic batch script: draw every cell of a cell list (the file named by
+# env(CELLS)) with the primitive library, save build/mag/CELL.mag and
+# write build/gds/CELL.gds, and stop with an error on any Magic DRC error.
+# Run from the project's root, as "make layout" does.
+set root [pwd]
+if {[catch {
+    source [file join $root lib load.tcl]
+    source [file join $root $env(CELLS)]
+    # block generators (one file a block) next to the cell lists
+    foreach f [glob -nocomplain [file join $root blocks *.tcl]] {
+        if {[string match *_list.tcl $f] || [file tail $f] eq "layout.tcl"} continue
+        source $f
+    }
+    set bad 0
+    foreach {cell prim params} $::sautune_cells {
+        ::sautune::$prim $cell {*}$params
+        ::sautune::write_cell $cell [file join $root build mag] [file join $root build gds]
+        drc check
+        drc catchup
+        set n [drc list count total]
+        puts "layout: $cell magic_drc_errors = $n"
+        if {$n != 0} {
+            puts [drc listall why]
+            incr bad
+        }
+    }
+    if {$bad} { error "$bad cell(s) with Magic DRC errors" }
+} err]} {
+    puts stderr "layout: FAILED: $err\n$::errorInfo"
+    quit -noprompt
+    exit 1
+}
+quit -noprompt

@@ -1,0 +1,53 @@
+# Layout rule values used by the primitive library, in microns.
+# Each key is the rule's name in "SG13G2 Layout Rules" (the kit's layout rule
+# document, chapters 5 and 7); the values are those of the kit's KLayout DRC
+# deck (its default rule table). Drawing code takes its numbers from here and
+# nowhere else; the derived pitches below say which rules set them.
+
+namespace eval ::sautune::rules {
+    variable r
+    array set r {
+        Act.a   0.15
+        Act.b   0.21
+        Act.c   0.23
+        Gat.a3  0.45
+        Gat.b   0.18
+        Gat.c   0.18
+        Gat.d   0.07
+        Cnt.a   0.16
+        Cnt.b   0.18
+        Cnt.c   0.07
+        Cnt.d   0.07
+        Cnt.e   0.14
+        Cnt.f   0.11
+        M1.a    0.16
+        M1.b    0.18
+        M1.c1   0.05
+        M1.d    0.09
+        V1.a    0.19
+        V1.b    0.22
+        V1.c1   0.05
+        Mn.a    0.20
+        Mn.b    0.21
+        Mn.c1   0.05
+        Mn.d    0.144
+        Vn.a    0.19
+        Vn.c1   0.05
+        pSD.j1  0.40
+        LU.b    20.0
+    }
+}
+
+# rule NAME -> value in um; an unknown name is an error, never a default.
+proc ::sautune::rule {name} {
+    variable ::sautune::rules::r
+    if {![info exists r($name)]} {
+        error "rules: no value for rule '$name' in the table"
+    }
+    return $r($name)
+}
+
+# Snap a value in um to the 5 nm manufacturing grid.
+proc ::sautune::snap {x} {
+    return [format %.3f [expr {round($x / 0.005) * 0.005}]]
+}
