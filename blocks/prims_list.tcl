@@ -1,9 +1,12 @@
-# The primitive instances signed off by signoff/prims.toml: cell name, the
+# The primitive instances of the library: cell name, the
 # primitive, its parameters (um). Read by blocks/layout.tcl (Magic) and by
 # lib/netlist.tcl (tclsh), so the layout and its netlist come from the
-# same line.
+# same line. Every cell is Magic-DRC clean in the build; all but the ring
+# alone are signed off by signoff/prims.toml (its lvs refuses a cell whose
+# schematic holds no device, and a ring is a wire).
 set ::sautune_cells {
     ring_12x6       guard_ring             {12 6 0.5 VSS}
     idm_2x045       interdigitated_mirror  {2 0.45 DAABBBBAAD}
     idm_5x1_ring    interdigitated_mirror  {5 1 DABBAD/DBAABD -ring 0.5}
+    idm_3x2_ring    interdigitated_mirror  {3 2 DABCBAD/DCBABCD -ring 0.8}
 }
