@@ -1,33 +1,47 @@
-# sautune-mirror: one target per view. "make" builds every layout and
-# netlist and runs the sign-off; "make test" runs the own tests and the
-# sign-off.
+# sautune-mirror: one target per view.
+#   make        every layout and netlist, then the sign-off
+#   make test   the own tests, then the same sign-off
+# Each signoff configuration is run once by either target.
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 LIB := $(wildcard lib/*.tcl)
+BLOCKS := $(filter-out blocks/%_list.tcl,$(wildcard blocks/*.tcl))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all layout gds netlist signoff test clean
 all: signoff
 
-# Magic writes build/mag/*.mag and build/gds/*.gds together
-layout gds: build/gds/.prims
+# layout: Magic draws build/mag/CELL.mag and writes build/gds/CELL.gds
+# (the gds view comes with it); it stops on any Magic DRC error
+layout gds: build/gds/.prims build/gds/.mirror
 
-build/gds/.prims: $(LIB) blocks/layout.tcl blocks/prims_list.tcl
+build/gds/.prims: $(LIB) $(BLOCKS) blocks/prims_list.tcl
 	CELLS=blocks/prims_list.tcl $(MAGIC) blocks/layout.tcl
 	touch $@
 
-netlist: build/netlist/.prims
+build/gds/.mirror: $(LIB) $(BLOCKS) blocks/mirror_list.tcl
+	CELLS=blocks/mirror_list.tcl $(MAGIC) blocks/layout.tcl
+	touch $@
+
+# netlist: the primitives' own writers, and xschem for the blocks
+netlist: build/netlist/.prims build/netlist/mirror_core.spice
 
 build/netlist/.prims: $(LIB) blocks/prims_list.tcl
 	tclsh lib/netlist.tcl blocks/prims_list.tcl
 	touch $@
 
+build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/netlist.sh
+	bash xschem/netlist.sh $* build/netlist
+
+# signoff: every configuration, each once; all run even if one fails
 signoff: layout netlist
-	signoff run signoff/prims.toml
+	@st=0; for c in $(CONFIGS); do signoff run $$c || st=1; done; exit $$st
 
 test: layout netlist
-	signoff run signoff/prims.toml
+	@st=0; bash tests/run.sh || st=1; \
+	for c in $(CONFIGS); do signoff run $$c || st=1; done; exit $$st
 
 clean:
 	rm -rf build

@@ -27,7 +27,7 @@ if {[catch {
     if {$bad} { error "$bad cell(s) with Magic DRC errors" }
 } err]} {
     puts stderr "layout: FAILED: $err\n$::errorInfo"
-    quit -noprompt
+    # exit, not quit: quit would end Magic with status 0
     exit 1
 }
 quit -noprompt

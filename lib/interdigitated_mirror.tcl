@@ -31,6 +31,11 @@ proc ::sautune::idm::plan {w l pattern nets snet vssnet} {
             error "interdigitated_mirror: $what '$v' is not a positive number of um"
         }
     }
+    foreach {v what} [list $w "finger W" $l "L"] {
+        if {abs($v - [::sautune::snap $v]) > 1e-9} {
+            error "interdigitated_mirror: $what = $v um is off the 5 nm grid"
+        }
+    }
     if {$l < [::sautune::rule Gat.a3] - 1e-9} {
         error "interdigitated_mirror: L = $l um is below Gat.a3 = [::sautune::rule Gat.a3] um (thick-oxide gate length)"
     }
@@ -106,6 +111,11 @@ proc ::sautune::idm::opts {argl} {
         }
         dict set o $k $v
     }
+    set rw [dict get $o -ring]
+    if {![string is double -strict $rw] || $rw < 0} {
+        error "interdigitated_mirror: -ring '$rw' is not 0 (no ring) or a ring width in um"
+    }
+    if {$rw > 0} { ::sautune::guard_ring_check 1 1 $rw }
     return $o
 }
 

@@ -1,0 +1,190 @@
+# Tests of the drawing procs inside Magic (tcltest under Magic's Tcl):
+# Magic DRC of small instances, refusals raised inside Magic, and one
+# extraction checked against the plan. Every file goes to a temp dir under
+# /tmp, never to the project's build/.
+# Run from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc tests/run_magic.tcl
+# (bash tests/run.sh does). Exits 1 if a test failed, 2 if it could not run.
+
+# Magic's argv holds its own flags (-dnull, -rcfile ...): keep them from
+# tcltest, which reads ::argv as its options when it loads
+set ::argv {}
+if {[catch {
+    package require tcltest 2
+    namespace import ::tcltest::*
+    if {[info commands drc] eq ""} { error "not inside Magic (no drc command)" }
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    source [file join $root lib load.tcl]
+    set tmp [file join /tmp sautune-layout-test-[pid]]
+    file mkdir $tmp
+    cd $tmp
+} err]} {
+    puts stderr "layout.test: cannot run: $err"
+    exit 2
+}
+
+# Magic DRC error count of the current cell, the whole cell checked.
+proc drc_count {} {
+    select top cell
+    drc check
+    drc catchup
+    return [drc list count total]
+}
+# Draw with CMD (cell NAME), save it in the temp dir; the DRC count.
+proc drawn_drc {name cmd} {
+    uplevel #0 $cmd
+    ::sautune::write_cell $name $::tmp $::tmp
+    set n [drc_count]
+    if {$n} { puts "$name: [drc listall why]" }
+    return $n
+}
+proc bbox {} { select top cell; return [box values] }
+
+# ---- DRC --------------------------------------------------------------------
+
+test drc-0 {control: DRC sees a 0.10 um wide Metal1 (M1.a = 0.16)} -body {
+    ::sautune::newcell ctl
+    ::sautune::rect m1 0 0 0.10 2
+    expr {[drc_count] > 0}
+} -result 1
+
+test drc-1 {guard ring 3 x 2 um at the least width 0.30 um: DRC clean} -body {
+    drawn_drc ring_t {::sautune::guard_ring ring_t 3 2 0.30 VSS}
+} -result 0
+
+test drc-2 {idm DAABBBBAAD 2/0.45 (L at Gat.a3): DRC clean} -body {
+    drawn_drc idm_a {::sautune::interdigitated_mirror idm_a 2 0.45 DAABBBBAAD}
+} -result 0
+
+test drc-3 {idm DABBAD/DBAABD 1/1 with a 0.5 um ring: DRC clean} -body {
+    drawn_drc idm_b {::sautune::interdigitated_mirror idm_b 1 1 DABBAD/DBAABD -ring 0.5}
+} -result 0
+
+test drc-4 {idm at the least finger W 0.30 um with the least ring 0.30 um: DRC clean} -body {
+    drawn_drc idm_c {::sautune::interdigitated_mirror idm_c 0.30 0.45 DABBAD -ring 0.30}
+} -result 0
+
+# rows of unequal length: the diffusion and columns follow the longest row,
+# whichever comes first
+test drc-5 {unequal rows DAD/DABAD and DABAD/DAD: both clean, same outline} -body {
+    set n1 [drawn_drc idm_d1 {::sautune::interdigitated_mirror idm_d1 1 0.45 DAD/DABAD}]
+    set b1 [bbox]
+    set n2 [drawn_drc idm_d2 {::sautune::interdigitated_mirror idm_d2 1 0.45 DABAD/DAD}]
+    set b2 [bbox]
+    list $n1 $n2 [expr {$b1 eq $b2}]
+} -result {0 0 1}
+
+# ---- refusals inside Magic ------------------------------------------------
+
+test refuse-1 {a pattern without a right dummy unit is refused in Magic} -body {
+    ::sautune::interdigitated_mirror idm_bad 2 1 DAABBA
+} -returnCodes error -match glob -result "*must begin and end with a dummy unit*"
+
+test refuse-2 {a lowercase pattern is refused in Magic} -body {
+    ::sautune::interdigitated_mirror idm_bad 2 1 DaaD
+} -returnCodes error -match glob -result "*character other than A to Z*"
+
+test refuse-3 {a guard ring 0.295 um wide is refused in Magic} -body {
+    ::sautune::guard_ring ring_bad 3 2 0.295 VSS
+} -returnCodes error -match glob -result "*below Cnt.a + 2 Cnt.c*"
+
+test refuse-4 {-ring 0.295 (below a contact row) is refused} -body {
+    ::sautune::interdigitated_mirror idm_bad 2 1 DAAD -ring 0.295
+} -returnCodes error -match glob -result "*below Cnt.a + 2 Cnt.c*"
+
+# -ring is a width, 0 for none; a negative width is garbled input
+test refuse-5 {-ring -0.5 is refused, not drawn without a ring} -body {
+    ::sautune::interdigitated_mirror idm_bad 2 1 DAAD -ring -0.5
+} -returnCodes error -match glob -result "*ring*"
+
+# ---- extraction against the plan --------------------------------------------
+
+# The extracted devices of CELL: a list of {drain gate source bulk w l}.
+proc extracted {cell} {
+    load $cell
+    extract all
+    ext2spice lvs
+    ext2spice
+    set fh [open [file join $::tmp $cell.spice]]
+    set out {}
+    foreach ln [split [read $fh] \n] {
+        if {[string match X* $ln] && [lindex $ln 5] eq "sg13_hv_nmos"} {
+            set w ""; set l ""
+            regexp { w=(\S+)} $ln -> w
+            regexp { l=(\S+)} $ln -> l
+            lappend out [list {*}[lrange $ln 1 4] $w $l]
+        }
+    }
+    close $fh
+    return $out
+}
+
+test ext-1 {DAABBBBAAD 2/0.45: fingers per gate net as the plan (GA 8, GB 8, VSS 4)} -body {
+    set P [::sautune::idm::plan 2 0.45 DAABBBBAAD {} S VSS]
+    set want [dict merge [dict get $P fingers] {D 4}]
+    set got [dict create]
+    foreach dev [extracted idm_a] { dict incr got [lindex $dev 1] }
+    list [lsort -stride 2 $got] [list GA [dict get $want A] GB [dict get $want B] VSS [dict get $want D]]
+} -match exact -result {{GA 8 GB 8 VSS 4} {GA 8 GB 8 VSS 4}}
+
+test ext-2 {extracted: dummies on S only, each device between S and its drain} -body {
+    set bad {}
+    foreach dev [extracted idm_a] {
+        lassign $dev d g s b
+        set want [dict get {VSS {S S} GA {DA S} GB {DB S}} $g]
+        if {[lsort [list $d $s]] ne $want || $b ne "VSS"} { lappend bad $dev }
+    }
+    set bad
+} -result {}
+
+# A W or L off the 5 nm grid: either the plan refuses it, or the layout's
+# fingers all have the W and L the netlist writer writes (LVS would match).
+test ext-3 {L 0.452 um, W 1.002 um (off the grid): refused, or layout = netlist} -body {
+    if {[catch {::sautune::interdigitated_mirror idm_g 1.002 0.452 DAABBAAD} err]} {
+        return refused
+    }
+    ::sautune::write_cell idm_g $::tmp $::tmp
+    set sp [::sautune::interdigitated_mirror_spice idm_g 1.002 0.452 DAABBAAD]
+    regexp {XMA .* w=(\S+)u l=(\S+)u ng=(\d+)} $sp -> wt lt ng
+    set sizes {}
+    foreach dev [extracted idm_g] {
+        set s [list [expr {[string trimright [lindex $dev 4] u]}] [expr {[string trimright [lindex $dev 5] u]}]]
+        if {$s ni $sizes} { lappend sizes $s }
+    }
+    set net [list [expr {$wt / $ng}] [expr {$lt * 1.0}]]
+    if {$sizes eq [list $net]} { return match }
+    return "layout W/L $sizes, netlist $net"
+} -match regexp -result {^(refused|match)$}
+
+# ---- blocks/layout.tcl stops the build --------------------------------------
+
+# The cell list tests/cases/refused_list.tcl in a scratch root (lib linked,
+# its own blocks/, its own build/): "make layout" must see a non-zero exit.
+test build-1 {blocks/layout.tcl exits non-zero when a cell is refused} -body {
+    set r [file join $::tmp root]
+    file mkdir [file join $r blocks]
+    file link -symbolic [file join $r lib] [file join $root lib]
+    file link -symbolic [file join $r blocks layout.tcl] [file join $root blocks layout.tcl]
+    file copy [file join $root tests cases refused_list.tcl] [file join $r blocks]
+    set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set rc [file join $pdk ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    set here [pwd]
+    cd $r
+    set ::env(CELLS) blocks/refused_list.tcl
+    set code [catch {exec magic -dnull -noconsole -rcfile $rc blocks/layout.tcl </dev/null 2>@1} out opts]
+    cd $here
+    set status 0
+    if {$code} {
+        set ec [dict get $opts -errorcode]
+        if {[lindex $ec 0] ne "CHILDSTATUS"} { error "magic did not run: $out" }
+        set status [lindex $ec 2]
+    }
+    expr {$status != 0}
+} -result 1
+
+# tcltest's counts, then a Magic exit code: 1 if any test failed
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+cd /
+file delete -force $tmp
+exit [expr {$failed ? 1 : 0}]

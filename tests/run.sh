@@ -1,0 +1,103 @@
+#!/usr/bin/env bash
+# Run the own tests: tests/lib.test (tclsh) and tests/layout.test (inside
+# Magic). Prints each file's tcltest result, the listed misses, and a final
+# line "tests: N passed, N failed". Exits non-zero if a test failed that
+# tests/misses.txt does not list, or a test file could not run (a missing
+# tool is a failure, never a skip).
+set -u
+cd "$(dirname "$0")/.."
+PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+export PDK_ROOT
+MAGICRC=$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+log=$(mktemp -d /tmp/sautune-run-tests.XXXXXX)
+trap 'rm -rf "$log"' EXIT
+
+bad=0
+notrun=0
+passed=0
+failed=0
+failures=()
+
+# run NAME COMMAND...: one test file; its output in $log/NAME.out
+run() {
+    local name=$1; shift
+    "$@" >"$log/$name.out" 2>&1
+    local rc=$?
+    local sum
+    sum=$(grep -E "^[^ ]*$name:"$'\t'"Total" "$log/$name.out" | tail -1)
+    if [ -z "$sum" ] || [ $rc -gt 1 ]; then
+        echo "$name: could not run (exit $rc, no tcltest summary):"
+        tail -20 "$log/$name.out"
+        notrun=1
+        return
+    fi
+    echo "$sum"
+    # Total N Passed N Skipped N Failed N
+    read -r _ _ _ _ p _ s _ f <<<"$(echo "$sum" | tr '\t' ' ')"
+    passed=$((passed + p))
+    failed=$((failed + f))
+    if [ "$s" != 0 ]; then
+        echo "$name: $s test(s) skipped; a check that cannot run is a failure"
+        bad=1
+    fi
+    while read -r t; do failures+=("$t"); done \
+        < <(sed -n 's/^==== \([^ ]*\) FAILED$/\1/p' "$log/$name.out")
+    cp "$log/$name.out" "$log/$name.keep"
+}
+
+need() {
+    if ! command -v "$1" >/dev/null 2>&1; then
+        echo "tests: $1 not found: cannot run $2"
+        notrun=1
+        return 1
+    fi
+}
+
+if need tclsh "tests/lib.test and tests/layout.test"; then
+    if ! echo 'package require tcltest 2' | tclsh >/dev/null 2>&1; then
+        echo "tests: tclsh has no tcltest package: cannot run the tests"
+        notrun=1
+    else
+        run lib.test tclsh tests/lib.test
+        if need magic tests/layout.test; then
+            if [ ! -f "$MAGICRC" ]; then
+                echo "tests: no $MAGICRC (PDK_ROOT=$PDK_ROOT): cannot run tests/layout.test"
+                notrun=1
+            else
+                run layout.test magic -dnull -noconsole -rcfile "$MAGICRC" tests/run_magic.tcl
+            fi
+        fi
+    fi
+fi
+
+# failures against the list of misses
+declare -A why=()
+if [ -f tests/misses.txt ]; then
+    while read -r t rest; do
+        case $t in ''|\#*) continue ;; esac
+        why[$t]=$rest
+    done < tests/misses.txt
+fi
+for t in "${failures[@]}"; do
+    if [ -z "${why[$t]+x}" ]; then
+        echo "FAILED (not listed): $t"
+        sed -n "/^==== $t /,/^==== $t FAILED\$/p" "$log"/*.keep
+        bad=1
+    fi
+done
+for t in "${!why[@]}"; do
+    if printf '%s\n' "${failures[@]}" | grep -qxF "$t"; then
+        echo "miss (listed): $t: ${why[$t]}"
+    elif [ $notrun = 1 ]; then
+        echo "miss (listed), not known this run: $t: ${why[$t]}"
+    else
+        echo "miss (listed) did not fail this run: $t (remove its line if it passes now)"
+    fi
+done | sort
+
+if [ $notrun = 1 ]; then
+    echo "tests: FAILED: a test file could not run"
+    bad=1
+fi
+echo "tests: $passed passed, $failed failed"
+exit $bad

@@ -1,0 +1,70 @@
+# sautune-mirror
+
+Analog blocks on the open IHP SG13G2 kit (3.3 V devices: `sg13_hv_nmos`,
+`sg13_hv_pmos`, `rppd`, `cap_cmim`) for a sensor front-end that needs bias
+currents and filter cutoffs tunable over decades and trimmed on chip:
+
+- `lib/`: a Magic Tcl layout-primitive library. Each primitive is a proc
+  that draws a cell from parameters in microns and a proc that writes its
+  SPICE subcircuit from the same parameters. Rule values live in one table
+  (`lib/rules.tcl`) under the names of the kit's *SG13G2 Layout Rules*.
+  Built so far: `guard_ring` (closed p+ substrate ring) and
+  `interdigitated_mirror` (units of two fingers around a shared drain,
+  dummies at the ends with both diffusions on the common source and the
+  gate on VSS; a pattern that would put a drain beside a dummy is refused).
+- `mirror_core`: the three matched devices of the mirror, M1 (diode at IN),
+  M2 (gate VG2, drain OUT) and the keeper MK (gate VC, drain VDD), each
+  400/1 um in 40 fingers, interdigitated with dummies in a guard ring tied to
+  VSS. Ports `IN OUT VG2 VC VDD S VSS`. Schematic `xschem/mirror_core.sch`,
+  layout `blocks/mirror_core.tcl`.
+- Planned (see `signoff/pending`): the common-centroid pair, cap_cmim array
+  and rppd ladder primitives; the whole trimmable mirror (OTA with M1 as a
+  diode in its loop, gain set by VG2 - VG, 6-bit rppd trim ladder); a
+  tunable OTA, a gm-C low-pass and the hand-over views.
+
+  The whole mirror must hold a low-leakage clamp at IN (for example a PMOS
+  with its source on IN, gate on VC and drain on VSS): without one, an
+  upward step of Iin charges IN faster than the slew-limited OTA can follow
+  and drives IN towards or past VDD, cutting Io off (second plan review,
+  case 1). Its leakage is counted in the linearity budget, and the mirror's
+  benches print the peak V(IN) for upward steps of Iin and for power-up
+  with Iin flowing.
+
+## Sign-off
+
+The project's sign-off is the command `signoff` (installed on the machine;
+`signoff help`). Only its last line `SIGNOFF PASS` is signed off; `SIGNOFF
+OPEN` means that all that failed is on the pending list. The configurations
+are `signoff/prims.toml` (the primitive library) and `signoff/mirror.toml`
+(the mirror's cells), each including its locked specification
+`signoff/*.limits.toml`. `signoff/pending` is the one list of what is unmet
+and of every part of the plan not built yet; CI prints it.
+
+## Commands
+
+    make          # every layout (Magic) and netlist (xschem, the primitives' writers), then the sign-off
+    make test     # the own tests (tests/run.sh), then the same sign-off
+
+`bash .ci/run` checks the tools, installs tcllib if it is missing, runs
+`make test` once, prints `signoff/pending` and ends with `N passed, N failed`.
+
+## Tools
+
+Magic 8.3 with the kit's `ihp-sg13g2.magicrc` (layout, extraction),
+KLayout with the kit's DRC and LVS decks and netgen (run by `signoff`),
+xschem 3.4 with the kit's xschemrc (schematics, netlists), ngspice 45 with
+the kit's `.spiceinit` and models (benches, run by `signoff`), tclsh 8.6
+with tcllib (tcltest), GNU make. `PDK_ROOT` is `/opt/pdk`; the Makefile sets
+`PDK=ihp-sg13g2` (the machine's default `PDK` names another kit).
+The benches are plain ngspice decks run by `signoff`; CACE is not used yet
+(the datasheet is a later release, `r3:view:datasheet` in the pending list).
+
+## Folders
+
+    lib/       primitives and their netlist writers
+    blocks/    layout generators and the cell lists they draw
+    xschem/    block schematics and symbols
+    benches/   ngspice decks
+    signoff/   configurations, the locked limits, pending
+    tests/     own tests; tests/cases (own inputs), tests/fixtures, tests/faults
+    docs/      reports, each naming the run that made it
