@@ -14,8 +14,10 @@ core_lin: linearity of mirror_core alone, ideal amplifier holding IN at VC
 
 .param gain=1.0
 
-* Tight tolerances: A is read to better than 1e-5 at 1 nA (abstol), and
-* gmin is kept far below the devices' own leakage (design review O2).
+* Tolerances far below the figure: abstol is 1e-6 of the smallest Io
+* (0.1 nA), and gmin stays below the drains' own leakage (design review
+* O2). On the schematic at ff, 85 C, gain 0.1 the kit's defaults moved
+* err_pct by 1.4e-5 % (0.33712 against 0.33711 %).
 .options reltol=1e-6 abstol=1e-16 vntol=1e-9 gmin=1e-15
 
 * supplies and references
@@ -40,10 +42,10 @@ Voff  SOFF 0 dc 0.7
 Vgain GAINP 0 dc {gain}
 Rgain GAINP 0 1meg
 
-* the cell; ports in the order of build/netlist/mirror_core.spice, the
-* schematic that signoff matches the extracted netlist to:
-*   .subckt mirror_core VSS S IN VG2 OUT VC VDD
-Xdut  VSS S IN VG2 OUT VC VDD mirror_core
+* the cell; ports in the order of the schematic netlist (xschem,
+* build/netlist/mirror_core.spice), to which signoff matches the extracted
+* netlist's ports:  .subckt mirror_core IN OUT VG2 VC VDD S VSS
+Xdut  IN OUT VG2 VC VDD S VSS mirror_core
 
 .nodeset v(IN)=1.2 v(S)=0.7
 
@@ -65,8 +67,13 @@ set last = $curplot
 setplot $work
 let g = {$last}.gainp
 let vin = {$last}.in
+let vs = {$last}.s
 let a0 = -{$last}.vout#branch/iref
 destroy $last
+if abs(vin - 1.2) > 1e-3 | vs <= 0 | vs >= 1.2
+  echo "core_lin error: the loop does not hold IN at 1.2 V at VG2 = V(IN)"
+  quit 1
+end
 if g <= 0
   echo "core_lin error: the gain must be positive"
   quit 1
@@ -90,8 +97,13 @@ while k < nmax
   setplot $work
   let a1 = -{$last}.vout#branch/iref
   let vin = {$last}.in
+  let vs = {$last}.s
   destroy $last
   let k = k + 1
+  if abs(vin - 1.2) > 1e-3 | vs <= 0 | vs >= 1.2
+    echo "core_lin error: the loop does not hold IN at 1.2 V in the VG2 search"
+    quit 1
+  end
   if a1 <= 0
     echo "core_lin error: no output current at VG2 =" $&v1
     quit 1
@@ -99,6 +111,10 @@ while k < nmax
   if abs(a1/g - 1) < tol
     let done = 1
     break
+  end
+  if abs(v1 - v0) < 1e-12
+    echo "core_lin error: the VG2 search stalled at VG2 =" $&v1
+    quit 1
   end
   let slope = (ln(a1) - ln(a0))/(v1 - v0)
   if slope <= 0
@@ -128,6 +144,7 @@ let iin = vector(npts)
 let io = vector(npts)
 let a = vector(npts)
 let vin_pt = vector(npts)
+let vs_pt = vector(npts)
 let j = 0
 while j < npts
   let ii = 1e-9*10^(2*j/(npts - 1))
@@ -138,8 +155,13 @@ while j < npts
   let iin[j] = ii
   let io[j] = -{$last}.vout#branch
   let vin_pt[j] = {$last}.in
+  let vs_pt[j] = {$last}.s
   destroy $last
   let j = j + 1
+end
+if vecmax(abs(vin_pt - 1.2)) > 1e-3 | vecmin(vs_pt) <= 0 | vecmax(vs_pt) >= 1.2
+  echo "core_lin error: the loop does not hold IN at 1.2 V in the Iin sweep"
+  quit 1
 end
 let a = io/iin
 let amax = vecmax(a)
@@ -158,7 +180,7 @@ let dvin_uv = 1e6*(vecmax(vin_pt) - vecmin(vin_pt))
 
 set numdgt=10
 * the points, for a hand calculation
-print iin io a vin_pt
+print iin io a vin_pt vs_pt
 print search_steps
 print vin_10n
 print dvin_uv

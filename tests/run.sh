@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
-# Run the own tests: tests/lib.test (tclsh) and tests/layout.test (inside
-# Magic). Prints each file's tcltest result, the listed misses, and a final
+# Run the own tests: tests/lib.test (tclsh), tests/layout.test (inside
+# Magic) and tests/core_lin_hand.tcl (a bench against a hand calculation;
+# needs "make layout netlist" first). Prints each file's tcltest result, the listed misses, and a final
 # line "tests: N passed, N failed". Exits non-zero if a test failed that
 # tests/misses.txt does not list, or a test file could not run (a missing
 # tool is a failure, never a skip).
@@ -45,6 +46,29 @@ run() {
     cp "$log/$name.out" "$log/$name.keep"
 }
 
+# script NAME COMMAND...: a test script that prints "PASS NAME" or
+# "FAIL NAME: why" and exits 0 or 1; it counts as one test
+script() {
+    local name=$1; shift
+    "$@" >"$log/$name.out" 2>&1
+    local rc=$?
+    if [ $rc -eq 0 ] && grep -qx "PASS $name" "$log/$name.out"; then
+        echo "$name: PASS"
+        passed=$((passed + 1))
+    elif [ $rc -eq 1 ] && grep -q "^FAIL $name" "$log/$name.out"; then
+        grep "^FAIL $name" "$log/$name.out"
+        failed=$((failed + 1))
+        failures+=("$name")
+        printf '==== %s \n' "$name" >"$log/$name.keep"
+        tail -30 "$log/$name.out" >>"$log/$name.keep"
+        printf '==== %s FAILED\n' "$name" >>"$log/$name.keep"
+    else
+        echo "$name: could not run (exit $rc):"
+        tail -20 "$log/$name.out"
+        notrun=1
+    fi
+}
+
 need() {
     if ! command -v "$1" >/dev/null 2>&1; then
         echo "tests: $1 not found: cannot run $2"
@@ -68,6 +92,11 @@ if need tclsh "tests/lib.test and tests/layout.test"; then
             fi
         fi
     fi
+fi
+
+# benches' figures against a hand calculation (they need the build)
+if need signoff tests/core_lin_hand.tcl; then
+    script core_lin_hand tclsh tests/core_lin_hand.tcl
 fi
 
 # failures against the list of misses

@@ -1,0 +1,117 @@
+#!/usr/bin/env tclsh
+# core_lin_hand: recompute the core_lin bench's err_pct by hand from the
+# values it prints, at tt, 27 C, gain 10 (extracted netlist).
+#   err_pct = 100 (Amax - Amin)/(Amax + Amin)   (signoff/mirror.limits.toml)
+# Checks:
+#   1. |err_pct - 100 (amax - amin)/(amax + amin)| < 1e-3 relative
+#      (a factor of 2 in err_pct, or amax and amin swapped, fails here);
+#   2. the error from the two end points alone, A1 = io_1/iin_1 and
+#      A13 = io_13/iin_13, is a lower bound: it must not exceed
+#      err_pct (1 + 1e-6);
+#   3. amax >= amin, both end gains lie in [amin, amax], A(10 nA) within
+#      0.5 % of the gain (the bench's own condition), err_pct > 0.
+# The printed values are read from the run's log (ngspice prints 11
+# significant digits there; signoff's summary line rounds to 5), and the
+# summary's err_pct must agree with the log's.
+# Run from the project's root:  tclsh tests/core_lin_hand.tcl
+# Prints "PASS core_lin_hand" (exit 0) or "FAIL core_lin_hand: reason" (exit 1).
+
+set name core_lin_hand
+set out  build/signoff/core_lin_hand
+set gain 10.0
+
+proc fail {why} {
+    puts "FAIL $::name: $why"
+    exit 1
+}
+
+# --- run the bench through signoff (one run; its own output folder) -------
+set cmd [list signoff sim signoff/mirror.toml core_lin --corner tt \
+             --at gain=$gain --at temp=27 --out $out]
+if {[catch {exec {*}$cmd 2>@1} sum opts]} {
+    set code [dict get $opts -errorcode]
+    if {[lindex $code 0] eq "CHILDSTATUS"} {
+        fail "signoff sim exited with code [lindex $code 2]:\n$sum"
+    }
+    fail "signoff sim could not run: $sum"
+}
+puts $sum
+
+# signoff's summary line: "core_lin tt gain=1.0 temp=27.0: ..., err_pct=X"
+if {![regexp -line {^core_lin tt gain=[^ ]+ temp=[^ ]+:.*\merr_pct=([^ ,]+)} \
+          $sum -> sum_err] || ![string is double -strict $sum_err]} {
+    fail "no err_pct in the summary of signoff sim"
+}
+
+# --- the run's log: the bench's "name = value" lines ----------------------
+set logs [glob -nocomplain [file join $out spec core_lin tt_gain_*_temp_27*/run.log]]
+if {[llength $logs] != 1} {
+    fail "expected one run log under $out/spec/core_lin, found [llength $logs]"
+}
+set f [open [lindex $logs 0]]
+set log [read $f]
+close $f
+
+set need {vg2 a_10n iin_1 io_1 iin_13 io_13 amax amin err_pct}
+foreach n $need {
+    set lines [regexp -all -inline -line "^$n = (\\S+)\\s*\$" $log]
+    if {[llength $lines] == 0} {
+        fail "no line \"$n = value\" in [lindex $logs 0]"
+    }
+    if {[llength $lines] != 2} {
+        fail "\"$n\" is printed more than once in [lindex $logs 0]"
+    }
+    set v [lindex $lines 1]
+    if {![string is double -strict $v]} {
+        fail "\"$n = $v\" is not a number"
+    }
+    set val($n) $v
+}
+
+# --- the hand calculation -------------------------------------------------
+set err $val(err_pct)
+if {!($err > 0)} {
+    fail "err_pct = $err is not positive"
+}
+foreach n {iin_1 iin_13 amax amin} {
+    if {!($val($n) > 0)} { fail "$n = $val($n) is not positive" }
+}
+if {$val(amax) < $val(amin)} {
+    fail "amax = $val(amax) is below amin = $val(amin)"
+}
+set hand [expr {100.0*($val(amax) - $val(amin))/($val(amax) + $val(amin))}]
+set rel  [expr {abs($err - $hand)/$err}]
+if {!($rel < 1e-3)} {
+    fail [format "err_pct = %.10g, by hand from amax and amin %.10g (relative miss %.3g, limit 1e-3)" \
+              $err $hand $rel]
+}
+
+set a1  [expr {$val(io_1)/$val(iin_1)}]
+set a13 [expr {$val(io_13)/$val(iin_13)}]
+set tol 1e-9
+foreach {n a} [list A(1nA) $a1 A(100nA) $a13] {
+    if {$a > $val(amax)*(1 + $tol) || $a < $val(amin)*(1 - $tol)} {
+        fail [format "%s = %.10g lies outside \[amin, amax\] = \[%.10g, %.10g\]" \
+                  $n $a $val(amin) $val(amax)]
+    }
+}
+set hi [expr {max($a1, $a13)}]
+set lo [expr {min($a1, $a13)}]
+set two [expr {100.0*($hi - $lo)/($hi + $lo)}]
+if {!($two <= $err*(1 + 1e-6))} {
+    fail [format "the two end points alone give %.10g %%, more than err_pct = %.10g %%" $two $err]
+}
+
+if {!(abs($val(a_10n)/$gain - 1) < 5e-3)} {
+    fail "A(10 nA) = $val(a_10n) is not within 0.5 % of the gain $gain"
+}
+
+# the summary rounds to 5 digits: it must agree with the log to 1e-4
+if {!(abs($sum_err - $err) <= 1e-4*$err)} {
+    fail "signoff's summary err_pct = $sum_err differs from the log's $err"
+}
+
+puts [format "core_lin_hand: err_pct %.6g %%, by hand %.6g %%, end points alone %.6g %%, A(10 nA) %.8g" \
+          $err $hand $two $val(a_10n)]
+puts "PASS $name"
+exit 0
