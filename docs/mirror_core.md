@@ -1,0 +1,58 @@
+# mirror_core: size and linearity after extraction
+
+Run: `bash .ci/run` on a clean clone of main at 74a402d with an empty HOME,
+under `taskset -c 0,1` (2 cores), 2026-12-25; its `signoff run
+signoff/mirror.toml` ended `SIGNOFF OPEN` with drc, lvs and pex PASS on
+mirror_core, the `core_lin` row met, and every other failing item a locked
+pending row. Figures from its `build/signoff/mirror/spec/values.csv` and the
+lvs check's area figure.
+
+## The cell
+
+M1 (diode at IN), M2 (gate VG2, drain OUT) and the keeper MK (gate VC,
+drain VDD), each sg13_hv_nmos 400/1 um in 40 fingers of 10/1 um, sources
+on S; 16 dummy fingers (gate VSS, both diffusions on S); four rows of 15
+units between dummy units, rows 2 and 4 mirrored so the three centroids
+coincide; a 0.5 um p+ guard ring tied to VSS. Drawn by
+`blocks/mirror_core.tcl` with `interdigitated_mirror`, matched against the
+xschem netlist of `xschem/mirror_core.sch`.
+
+- area (signoff's `mirror_core.area_um2`): **4223.2 um2**; its GDS bounding box is 57.9 x 72.9 um (klayout.db on the same build)
+- extracted wiring capacitance (signoff's `mirror_core.wiring_fF`): 605.1 fF
+
+## core_lin: linearity with an ideal amplifier
+
+Bench `benches/core_lin.sp`: a VCVS of gain 1e5 from IN to S holds IN at
+1.2 V, OUT at 1.2 V, 1 pF on IN; VG2 is set so that A(10 nA) is the row's
+gain within 0.5 % (the search aims at 0.01 %), then 13 log-spaced points
+from 1 nA to 100 nA; err_pct = 100 (Amax - Amin)/(Amax + Amin). Limit
+0.8 %, the devices' share of the specification's 1 % (architecture 3.2).
+
+err_pct in %, extracted netlist, each corner's process at each temperature:
+
+| corner | temp (C) | gain 0.1 | gain 1 | gain 10 |
+|---|---|---|---|---|
+| tt | -40 | 0.0500 | 0.0019 | 0.5849 |
+| tt | 27 | 0.0656 | 0.0018 | 0.4334 |
+| tt | 85 | 0.3288 | 0.0018 | 0.3560 |
+| ss | -40 | 0.0512 | 0.0019 | 0.5985 |
+| ss | 27 | 0.0622 | 0.0018 | 0.4450 |
+| ss | 85 | 0.3136 | 0.0018 | 0.3664 |
+| ff | -40 | 0.0488 | 0.0019 | 0.5715 |
+| ff | 27 | 0.0698 | 0.0019 | 0.4218 |
+| ff | 85 | 0.3476 | 0.0019 | 0.3455 |
+
+- Worst: **0.5985 % at ss, gain 10, -40 C** (M2 at 1 uA, the onset of
+  moderate inversion at the coldest point), against 0.8 %.
+- Design review O2's leakage case, gain 0.1 at ff/85 C: **0.348 %**, below
+  the 0.5 % that the review asked for; on the schematic the same point gave
+  0.337 % (helper run `signoff sim signoff/mirror.toml core_lin --schematic`
+  on 2026-12-25), so the layout's drain junctions add about 0.01 %.
+  Gain 1 at ff/85 C: 0.0019 %.
+- Gain 1 reads about 0.002 % everywhere: M1 and M2 then carry equal
+  currents, and what is left is the ideal amplifier's 1 uV of travel of
+  V(IN) over the sweep.
+- Hand check (`tests/core_lin_hand.tcl`, in `make test`, tt 27 C gain 10):
+  from the printed A at 1 nA (10.007) and at 100 nA (9.9204) the error is
+  100 (10.007 - 9.9204)/(10.007 + 9.9204) = 0.433 %, against the bench's
+  0.4334 %; the test compares the unrounded values within 1e-3 relative.
