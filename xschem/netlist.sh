@@ -22,7 +22,7 @@ out=$outdir/$cell.spice
 log=$outdir/$cell.xschem.log
 
 # The kit's xschemrc reads PDK and PDK_ROOT; the environment may carry
-# another kit's PDK (sky130A), so this script always names its own.
+# another kit in PDK (the machine's default), so this script always names its own.
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 export PDK=ihp-sg13g2
 rc=$PDK_ROOT/$PDK/libs.tech/xschem/xschemrc

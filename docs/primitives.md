@@ -79,8 +79,11 @@ the diode's 32.05 mV, so the diode's slope stands for it.
 ### Figures
 
 Run R1: `signoff run signoff/prims.toml -v` (signoff 1.6c, on commit f93a4d3
-with this bench and these rows in the working tree), ended
+with this bench and these rows in the working tree, the limit then at
+6.17 %), ended
 `SIGNOFF PASS prims: 5 passed; not applicable: lef, rebuilt, goals, faults`.
+The clean-clone `.ci/run` at 74a402d gave the same figures against the
+limit of 6.81 % (sigma 5.235 %), and ended `SIGNOFF PASS` too.
 Values from `build/signoff/prims/spec/values.csv` and the runs' logs under
 `build/signoff/prims/spec/pair_ratio/`.
 
