@@ -1,6 +1,16 @@
-# Load the primitive library into Magic (or, for pattern.tcl and rules.tcl
-# alone, into tclsh): source this file.
+# ------------------------------------------------------------------------
+# lib/load.tcl
+# Sources the primitive library into Magic or tclsh
+# ------------------------------------------------------------------------
 set ::sautune_lib [file dirname [file normalize [info script]]]
-foreach f {rules pattern geom guard_ring interdigitated_mirror} {
+
+# rules, patterns and drawing helpers first, then each primitive
+set first {rules pattern geom}
+foreach f $first {
     source [file join $::sautune_lib $f.tcl]
+}
+foreach path [lsort [glob -directory $::sautune_lib *.tcl]] {
+    set f [file rootname [file tail $path]]
+    if {$f in $first || $f in {load netlist}} continue
+    source $path
 }

@@ -1,44 +1,8 @@
-# Tests of the drawing procs inside Magic (tcltest under Magic's Tcl):
-# Magic DRC of small instances, refusals raised inside Magic, and one
-# extraction checked against the plan. Every file goes to a temp dir under
-# /tmp, never to the project's build/.
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc tests/run_magic.tcl
-# (bash tests/run.sh does). Exits 1 if a test failed, 2 if it could not run.
-
-# Magic's argv holds its own flags (-dnull, -rcfile ...): keep them from
-# tcltest, which reads ::argv as its options when it loads
-set ::argv {}
-if {[catch {
-    package require tcltest 2
-    namespace import ::tcltest::*
-    if {[info commands drc] eq ""} { error "not inside Magic (no drc command)" }
-    set root [file dirname [file dirname [file normalize [info script]]]]
-    source [file join $root lib load.tcl]
-    set tmp [file join /tmp sautune-layout-test-[pid]]
-    file mkdir $tmp
-    cd $tmp
-} err]} {
-    puts stderr "layout.test: cannot run: $err"
-    exit 2
-}
-
-# Magic DRC error count of the current cell, the whole cell checked.
-proc drc_count {} {
-    select top cell
-    drc check
-    drc catchup
-    return [drc list count total]
-}
-# Draw with CMD (cell NAME), save it in the temp dir; the DRC count.
-proc drawn_drc {name cmd} {
-    uplevel #0 $cmd
-    ::sautune::write_cell $name $::tmp $::tmp
-    set n [drc_count]
-    if {$n} { puts "$name: [drc listall why]" }
-    return $n
-}
-proc bbox {} { select top cell; return [box values] }
+# ------------------------------------------------------------------------
+# tests/layout.test
+# Guard ring and interdigitated mirror drawn inside Magic
+# ------------------------------------------------------------------------
+source [file join [file dirname [file normalize [info script]]] magic_setup.tcl]
 
 # ---- DRC --------------------------------------------------------------------
 
@@ -98,26 +62,6 @@ test refuse-5 {-ring -0.5 is refused, not drawn without a ring} -body {
 } -returnCodes error -match glob -result "*ring*"
 
 # ---- extraction against the plan --------------------------------------------
-
-# The extracted devices of CELL: a list of {drain gate source bulk w l}.
-proc extracted {cell} {
-    load $cell
-    extract all
-    ext2spice lvs
-    ext2spice
-    set fh [open [file join $::tmp $cell.spice]]
-    set out {}
-    foreach ln [split [read $fh] \n] {
-        if {[string match X* $ln] && [lindex $ln 5] eq "sg13_hv_nmos"} {
-            set w ""; set l ""
-            regexp { w=(\S+)} $ln -> w
-            regexp { l=(\S+)} $ln -> l
-            lappend out [list {*}[lrange $ln 1 4] $w $l]
-        }
-    }
-    close $fh
-    return $out
-}
 
 test ext-1 {DAABBBBAAD 2/0.45: fingers per gate net as the plan (GA 8, GB 8, VSS 4)} -body {
     set P [::sautune::idm::plan 2 0.45 DAABBBBAAD {} S VSS]
@@ -182,9 +126,4 @@ test build-1 {blocks/layout.tcl exits non-zero when a cell is refused} -body {
     expr {$status != 0}
 } -result 1
 
-# tcltest's counts, then a Magic exit code: 1 if any test failed
-set failed $::tcltest::numTests(Failed)
-cleanupTests
-cd /
-file delete -force $tmp
-exit [expr {$failed ? 1 : 0}]
+finish

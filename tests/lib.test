@@ -1,41 +1,9 @@
-# Tests of the pure-Tcl part of the primitive library (tclsh, no Magic):
-# the rule table, the finger patterns, the guard ring's size check, the
-# interdigitated mirror's plan and options, and the SPICE writers.
-# Run: tclsh tests/lib.test   (or bash tests/run.sh)
-
-package require tcltest 2
-namespace import ::tcltest::*
-configure {*}$argv
-
-set root [file dirname [file dirname [file normalize [info script]]]]
-# rules and pattern are pure Tcl; the drawing files define procs only, so
-# load.tcl sources in tclsh too (nothing here calls Magic)
-source [file join $root lib load.tcl]
+# ------------------------------------------------------------------------
+# tests/lib.test
+# Rule table, patterns, ring and mirror plans, writers
+# ------------------------------------------------------------------------
+source [file join [file dirname [file normalize [info script]]] tcl_setup.tcl]
 source [file join $root blocks mirror_core.tcl]
-
-# The device lines of a SPICE text, as lists of words.
-proc devlines {text} {
-    set out {}
-    foreach ln [split $text \n] {
-        set ln [string trim $ln]
-        if {$ln eq "" || [string match {[*.]*} $ln]} continue
-        lappend out $ln
-    }
-    return $out
-}
-# The line of device NAME, and a parameter of it as a number (w=16.000u -> 16).
-proc devline {text name} {
-    foreach ln [devlines $text] {
-        if {[lindex $ln 0] eq $name} { return $ln }
-    }
-    error "no device $name in:\n$text"
-}
-proc param {line key} {
-    foreach word $line {
-        if {[regexp "^${key}=(\[-0-9.eE+\]+)(u?)\$" $word -> v u]} { return [expr {$v * 1.0}] }
-    }
-    error "no $key= in '$line'"
-}
 
 # ---- rules ------------------------------------------------------------------
 
@@ -346,7 +314,4 @@ test spice-6 {interdigitated_mirror_spice refuses an unknown option} -body {
     ::sautune::interdigitated_mirror_spice idm_t 2 0.45 DAAD -ringg 1
 } -returnCodes error -match glob -result "*unknown option*"
 
-# tcltest's counts, then the exit code: 1 if any test failed
-set failed $::tcltest::numTests(Failed)
-cleanupTests
-exit [expr {$failed ? 1 : 0}]
+finish

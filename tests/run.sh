@@ -1,10 +1,8 @@
 #!/usr/bin/env bash
-# Run the own tests: tests/lib.test (tclsh), tests/layout.test (inside
-# Magic) and tests/core_lin_hand.tcl (a bench against a hand calculation;
-# needs "make layout netlist" first). Prints each file's tcltest result, the listed misses, and a final
-# line "tests: N passed, N failed". Exits non-zero if a test failed that
-# tests/misses.txt does not list, or a test file could not run (a missing
-# tool is a failure, never a skip).
+# ------------------------------------------------------------------------
+# tests/run.sh
+# Runs the own tests and checks the listed misses
+# ------------------------------------------------------------------------
 set -u
 cd "$(dirname "$0")/.."
 PDK_ROOT=${PDK_ROOT:-/opt/pdk}
@@ -77,18 +75,24 @@ need() {
     fi
 }
 
-if need tclsh "tests/lib.test and tests/layout.test"; then
+# tclsh files: lib*.test; Magic files: layout*.test
+if need tclsh "the test files"; then
     if ! echo 'package require tcltest 2' | tclsh >/dev/null 2>&1; then
         echo "tests: tclsh has no tcltest package: cannot run the tests"
         notrun=1
     else
-        run lib.test tclsh tests/lib.test
-        if need magic tests/layout.test; then
+        for f in tests/lib*.test; do
+            run "$(basename "$f")" tclsh "$f"
+        done
+        if need magic "tests/layout*.test"; then
             if [ ! -f "$MAGICRC" ]; then
-                echo "tests: no $MAGICRC (PDK_ROOT=$PDK_ROOT): cannot run tests/layout.test"
+                echo "tests: no $MAGICRC (PDK_ROOT=$PDK_ROOT): cannot run tests/layout*.test"
                 notrun=1
             else
-                run layout.test magic -dnull -noconsole -rcfile "$MAGICRC" tests/run_magic.tcl
+                for f in tests/layout*.test; do
+                    export SAUTUNE_TEST=$f
+                    run "$(basename "$f")" magic -dnull -noconsole -rcfile "$MAGICRC" tests/run_magic.tcl
+                done
             fi
         fi
     fi

@@ -1,11 +1,20 @@
+# ------------------------------------------------------------------------
+# tests/run_magic.tcl
+# Runs one Magic-side test file named by SAUTUNE_TEST
+# ------------------------------------------------------------------------
+
 # Magic sources a script named on its command line only if the name ends
-# in .tcl (anything else it opens as a cell), hence this wrapper:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc tests/run_magic.tcl
-# layout.test exits itself (0 all passed, 1 a test failed, 2 cannot run).
-if {[catch {source [file join [file dirname [file normalize [info script]]] layout.test]} err]} {
-    puts stderr "layout.test: crashed: $err"
+# in .tcl (anything else it opens as a cell), hence this wrapper. The test
+# file exits itself: 0 all passed, 1 a test failed, 2 cannot run.
+if {![info exists ::env(SAUTUNE_TEST)]} {
+    puts stderr "run_magic: SAUTUNE_TEST names no test file"
+    exit 2
+}
+set name [file tail $::env(SAUTUNE_TEST)]
+if {[catch {source [file join [file dirname [file normalize [info script]]] $name]} err]} {
+    puts stderr "$name: crashed: $err"
     if {[info exists ::tmp]} { cd /; file delete -force $::tmp }
     exit 2
 }
-puts stderr "layout.test: ended without its exit"
+puts stderr "$name: ended without its exit"
 exit 2
