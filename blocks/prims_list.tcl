@@ -9,4 +9,6 @@ set ::sautune_cells {
     idm_2x045       interdigitated_mirror  {2 0.45 DAABBBBAAD}
     idm_5x1_ring    interdigitated_mirror  {5 1 DABBAD/DBAABD -ring 0.5}
     idm_3x2_ring    interdigitated_mirror  {3 2 DABCBAD/DCBABCD -ring 0.8}
+    cmim_10p        cmim_array             {10 10 8 8 ABABABAB/BABABABA/ABABABAB/BABABABA/ABABABAB/BABABABA/ABABABAB/BABABABA -caps {A B}}
+    cmim_1to3       cmim_array             {4 4 2 2 AB/BB}
 }

@@ -1,6 +1,6 @@
 # Layout rule values used by the primitive library, in microns.
 # Each key is the rule's name in "SG13G2 Layout Rules" (the kit's layout rule
-# document, chapters 5 and 7); the values are those of the kit's KLayout DRC
+# document, chapters 5, 6 and 7); the values are those of the kit's KLayout DRC
 # deck (its default rule table). Drawing code takes its numbers from here and
 # nowhere else; the derived pitches below say which rules set them.
 
@@ -31,8 +31,22 @@ namespace eval ::sautune::rules {
         Mn.b    0.21
         Mn.c1   0.05
         Mn.d    0.144
+        Mn.f    0.60
         Vn.a    0.19
         Vn.c1   0.05
+        TV1.a   0.42
+        TV1.b   0.42
+        TV1.c   0.10
+        TV1.d   0.42
+        TM1.a   1.64
+        TM1.b   1.64
+        MIM.a   1.14
+        MIM.b   0.60
+        MIM.c   0.60
+        MIM.d   0.36
+        MIM.e   0.60
+        MIM.f   1.30
+        MIM.g   5625.0
         pSD.j1  0.40
         LU.b    20.0
     }
