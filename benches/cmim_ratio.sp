@@ -40,33 +40,31 @@ let wu = 10
 let lu = 10
 let carea = 1.5e-15
 let cperi = 40e-18
-let c_kit_pf = 1e12 * units * (wu * lu * carea + 2 * (wu + lu) * cperi)
-set c_kit_pf = $&c_kit_pf
+let ckit = 1e12 * units * (wu * lu * carea + 2 * (wu + lu) * cperi)
+set ckit = $&ckit
 
-* AC at 100 kHz: A driven, then B
+* AC at 100 kHz: A driven, then B; each run is a plot of its own
+* (ac1, ac2), read back by name to keep every digit
 let twopif = 2 * pi * 100e3
 set twopif = $&twopif
 ac lin 1 100k 100k
 let c_a = imag(i(vm)) / $twopif
 let loss_a = abs(real(i(vm)) / imag(i(vm)))
-set c_a = $&c_a
-set loss_a = $&loss_a
 alter @va[acmag] = 0
 alter @vb[acmag] = 1
 ac lin 1 100k 100k
 let c_b = imag(i(vm)) / $twopif
 let loss_b = abs(real(i(vm)) / imag(i(vm)))
-let loss_a = $loss_a
-let c_a_pf = 1e12 * $c_a
+let loss_a = ac1.loss_a
+let c_a_pf = 1e12 * ac1.c_a
 let c_b_pf = 1e12 * c_b
 let c_total_pf = c_a_pf + c_b_pf
 let ratio_err_pct = 100 * (c_a_pf / c_b_pf - 1)
 let abs_ratio_err_pct = abs(ratio_err_pct)
-let c_kit_pf = $c_kit_pf
+let c_kit_pf = $ckit
 let total_dev_pct = 100 * (c_total_pf / c_kit_pf - 1)
 print c_a_pf c_b_pf c_total_pf ratio_err_pct abs_ratio_err_pct
 print c_kit_pf total_dev_pct loss_a loss_b
-set c_total_pf = $&c_total_pf
 
 * transient: ramps of 2 V in 2 us (1 V/us), the current averaged mid-ramp
 tran 10n 8u
@@ -74,7 +72,7 @@ meas tran ia avg i(vm) from=1.5u to=2.5u
 meas tran ib avg i(vm) from=5.5u to=6.5u
 let c_a_ramp_pf = 1e12 * ia / 1e6
 let c_b_ramp_pf = 1e12 * ib / 1e6
-let ramp_dev_pct = 100 * ((c_a_ramp_pf + c_b_ramp_pf) / $c_total_pf - 1)
+let ramp_dev_pct = 100 * ((c_a_ramp_pf + c_b_ramp_pf) / ac2.c_total_pf - 1)
 print c_a_ramp_pf c_b_ramp_pf ramp_dev_pct
 .endc
 .end
