@@ -158,6 +158,8 @@ proc ::sautune::cmim::geo {} {
     set tm [::sautune::rule TM1.a]
     # one TopVia1 cut with its Metal5 enclosure
     set pad [::sautune::snap [expr {[::sautune::rule TV1.a] + 2 * [::sautune::rule TV1.c]}]]
+    # inset: the contact area stays 0.2 um inside the MIM, so no TopMetal1
+    # edge falls on the MIM edge (the kit's own generator does the same)
     return [dict create \
         plate [::sautune::rule MIM.c] \
         inset 0.20 \
