@@ -162,6 +162,10 @@ Run C1 was `taskset -c 4,5 signoff run signoff/prims.toml -v` (signoff
 applicable: lef, rebuilt, goals, faults`, with drc, lvs and pex passing on
 cmim_10p and cmim_1to3 (3 devices and 5 ports each). The figures below are
 taken from the run's `spec/values.csv` and its `spec/cmim_ratio/*/run.log`.
+Run C2, the same command on commit 328c043 (with this datasheet and the
+pending list without `r1:primitive:cmim_array`), ended `SIGNOFF PASS` with
+the same figures, and `bash tests/run.sh` after it reported 133 tests
+passed and none failed.
 The extraction of cmim_10p holds 100 cap_cmim devices (32 on TA/BA, 32 on
 TB/BB and 36 on VSS/VSS) and 1151 fF of wiring.
 
