@@ -9,4 +9,6 @@ set ::sautune_cells {
     idm_2x045       interdigitated_mirror  {2 0.45 DAABBBBAAD}
     idm_5x1_ring    interdigitated_mirror  {5 1 DABBAD/DBAABD -ring 0.5}
     idm_3x2_ring    interdigitated_mirror  {3 2 DABCBAD/DCBABCD -ring 0.8}
+    rpl_64_1x1285   rppd_ladder            {64 1.0 1.285}
+    rpl_8_05x1      rppd_ladder            {8 0.5 1.0}
 }

@@ -34,6 +34,19 @@ namespace eval ::sautune::rules {
         Vn.a    0.19
         Vn.c1   0.05
         pSD.j1  0.40
+        pSD.n   0.18
+        Sal.b   0.42
+        Sal.c   0.20
+        Sal.d   0.20
+        Sal.e   0.20
+        EXTB.a  0.31
+        EXTB.b  0.31
+        EXTB.c  0.31
+        Rppd.a  0.50
+        Rppd.b  0.18
+        Rppd.c  0.20
+        Rppd.d  0.18
+        Rppd.e  0.50
         LU.b    20.0
     }
 }

@@ -1,0 +1,79 @@
+* ladder: rpl_64_1x1285 carrying I_L, every tap read
+* ------------------------------------------------------------------------
+* benches/ladder.sp
+* Unit step, resistance and INL of the 64-unit rppd ladder
+* ------------------------------------------------------------------------
+*
+* T0 is held at vend through a 0 V meter and an ideal I_L enters T64, so
+* tap k sits near vend + k * step. The expected unit is the kit's sheet
+* rsh_rppd (from its resistor corner library) over l/(w + 0.012 um), the
+* width offset of the rppd subcircuit and its r3_cmc model, plus two heads
+* of rzspec/w. INL is taken against the line through T0 and T64, in units
+* of the mean step.
+
+.param il=1u
+.param vend=1.2
+.param nunit=64
+.param uw=1.0
+.param ul=1.285
+.param rzspec=35
+.param rkit={rsh_rppd * ul / (uw + 0.012) + 2 * rzspec / uw}
+
+* supplies: I_L comes from vdd, VSS is ground
+Vdd vdd 0 {vdd}
+Vend vendx 0 {vend}
+Vmeter vendx t0 0
+Il vdd t64 {il}
+
+Xdut 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
++ t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32
++ t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48
++ t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 t64
++ rpl_64_1x1285
+
+* the parameters as voltages, so that .control can read them
+Brkit rkitv 0 V = {rkit}
+Bil ilv 0 V = {il}
+
+.control
+op
+
+* ---- end to end ------------------------------------------------------------
+let n = 64
+let ilad = -i(vmeter)
+let span = v(t64) - v(t0)
+let r_end_ohm = span / ilad
+let r_unit_ohm = r_end_ohm / n
+let step_mv = 1000 * span / n
+let r_kit_ohm = v(rkitv)
+let step_kit_mv = 1000 * v(rkitv) * v(ilv)
+let r_end_err_pct = 100 * abs(r_unit_ohm / r_kit_ohm - 1)
+let step_err_pct = 100 * abs(step_mv / step_kit_mv - 1)
+let r_err_pct = r_end_err_pct
+if step_err_pct > r_end_err_pct
+  let r_err_pct = step_err_pct
+end
+print ilad r_end_ohm r_unit_ohm r_kit_ohm step_mv step_kit_mv
+print r_end_err_pct step_err_pct r_err_pct
+
+* ---- INL ------------------------------------------------------------------
+* against the end-point line; the worst tap over T1 .. T63, and the middle
+let lsb = span / n
+let inl_lsb = 0
+let inl_tap = 0
+let k = 1
+while k < n
+  set tap = "$&k"
+  let inl = (v(t$tap) - v(t0) - k * lsb) / lsb
+  if abs(inl) > inl_lsb
+    let inl_lsb = abs(inl)
+    let inl_tap = k
+  end
+  if k = n / 2
+    let inl_mid_lsb = inl
+  end
+  let k = k + 1
+end
+print inl_lsb inl_tap inl_mid_lsb
+.endc
+.end
