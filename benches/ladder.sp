@@ -53,27 +53,37 @@ let r_err_pct = r_end_err_pct
 if step_err_pct > r_end_err_pct
   let r_err_pct = step_err_pct
 end
-print ilad r_end_ohm r_unit_ohm r_kit_ohm step_mv step_kit_mv
-print r_end_err_pct step_err_pct r_err_pct
+* An open ladder, or a tap shorted to VSS, sends I_L elsewhere and leaves
+* a garbage op (gmin holds the open node), so nothing is printed then.
+if abs(ilad / v(ilv) - 1) > 1e-6
+  echo "ladder: I_L does not flow from T64 to T0 through the ladder; no figures"
+else
+  print ilad r_end_ohm r_unit_ohm r_kit_ohm step_mv step_kit_mv
+  print r_end_err_pct step_err_pct r_err_pct
 
-* ---- INL ------------------------------------------------------------------
-* against the end-point line; the worst tap over T1 .. T63, and the middle
-let lsb = span / n
-let inl_lsb = 0
-let inl_tap = 0
-let k = 1
-while k < n
-  set tap = "$&k"
-  let inl = (v(t$tap) - v(t0) - k * lsb) / lsb
-  if abs(inl) > inl_lsb
-    let inl_lsb = abs(inl)
-    let inl_tap = k
+  * ---- INL ----------------------------------------------------------------
+  * against the end-point line over every tap (T0 and T64 are zero by
+  * construction), and the signed INL of the middle tap; each tap voltage
+  * is printed as vtK for the hand check
+  let lsb = span / n
+  let inl_lsb = 0
+  let inl_tap = 0
+  let k = 0
+  while k <= n
+    set tap = "$&k"
+    let vt{$tap} = v(t{$tap})
+    print vt{$tap}
+    let inl = (v(t{$tap}) - v(t0) - k * lsb) / lsb
+    if abs(inl) > inl_lsb
+      let inl_lsb = abs(inl)
+      let inl_tap = k
+    end
+    if k = n / 2
+      let inl_mid_lsb = inl
+    end
+    let k = k + 1
   end
-  if k = n / 2
-    let inl_mid_lsb = inl
-  end
-  let k = k + 1
+  print inl_lsb inl_tap inl_mid_lsb
 end
-print inl_lsb inl_tap inl_mid_lsb
 .endc
 .end

@@ -102,6 +102,9 @@ fi
 if need signoff tests/core_lin_hand.tcl; then
     script core_lin_hand tclsh tests/core_lin_hand.tcl
 fi
+if need signoff tests/ladder_hand.tcl; then
+    script ladder_hand tclsh tests/ladder_hand.tcl
+fi
 
 # failures against the list of misses
 declare -A why=()

@@ -1,0 +1,138 @@
+#!/usr/bin/env tclsh
+# ------------------------------------------------------------------------
+# tests/ladder_hand.tcl
+# Ladder bench figures against a hand calculation
+# ------------------------------------------------------------------------
+# Runs the ladder bench through signoff on the extracted rpl_64_1x1285 at
+# tt (nominal, the 40 mismatch samples, -40/27/85 C) and checks:
+#   1. the unit at 27 C against rsh l/(w + 0.012 um) + 2 rzspec/w, 1e-4;
+#   2. every sample's worst |INL| and its tap, recomputed from vt0 .. vt64;
+#   3. the sigma of the middle tap's INL against 4 sigma_unit from the
+#      kit's mismatch parameters, within 0.6 to 1.5 (a factor of 2 fails);
+#   4. the step at -40 and 85 C against tc1, tc2 of the body and tc1rc of
+#      the heads, 1e-3.
+# Prints "PASS ladder_hand" (exit 0) or "FAIL ladder_hand: reason" (exit 1).
+
+set name ladder_hand
+set out  build/signoff/ladder_hand
+
+proc fail {why} {
+    puts "FAIL $::name: $why"
+    exit 1
+}
+
+# ---- the kit's numbers for the unit -------------------------------------
+
+set w      1.0
+set l      1.285
+set rsh    260.0
+set rz     35.0
+set dw     0.012
+set body   [expr {$rsh * $l / ($w + $dw)}]
+set heads  [expr {2 * $rz / $w}]
+set runit  [expr {$body + $heads}]
+
+# mismatch as the r3_cmc model draws it (drawn sizes, w with the
+# subcircuit's 0.006 um): rsh 1.5 % um, w and l 0.01 um^1.5
+set wm     [expr {$w + 0.006}]
+set s_rsh  [expr {0.015 / sqrt($l * $wm)}]
+set s_w    [expr {0.01 / sqrt($l) / ($w + $dw)}]
+set s_l    [expr {0.01 / sqrt($wm) / $l}]
+set s_unit [expr {$body / $runit * sqrt($s_rsh**2 + $s_w**2 + $s_l**2)}]
+set s_mid  [expr {sqrt(32.0 * 32 / 64) * $s_unit}]
+
+# ---- run ----------------------------------------------------------------
+
+set cmd [list signoff sim signoff/prims.toml ladder --corner tt --out $out]
+if {[catch {exec {*}$cmd 2>@1} sum opts]} {
+    set code [dict get $opts -errorcode]
+    if {[lindex $code 0] eq "CHILDSTATUS"} {
+        fail "signoff sim exited with code [lindex $code 2]:\n$sum"
+    }
+    fail "signoff sim could not run: $sum"
+}
+
+# name = value lines of one run's log, each printed once
+proc figures {dir} {
+    set path [file join $::out spec ladder $dir run.log]
+    if {![file exists $path]} { fail "no log $path" }
+    set f [open $path]
+    set log [read $f]
+    close $f
+    set got [dict create]
+    foreach {- key value} [regexp -all -inline -line {^(\w+) = (\S+)\s*$} $log] {
+        if {[dict exists $got $key]} { fail "$key is printed twice in $path" }
+        if {![string is double -strict $value]} { fail "$key = $value in $path is no number" }
+        dict set got $key $value
+    }
+    foreach key {r_unit_ohm r_kit_ohm step_mv inl_lsb inl_tap inl_mid_lsb vt0 vt64} {
+        if {![dict exists $got $key]} { fail "no $key in $path" }
+    }
+    return $got
+}
+
+# ---- 1. the unit at 27 C ------------------------------------------------
+
+set g [figures tt]
+foreach {key want} [list r_kit_ohm $runit r_unit_ohm $runit step_mv [expr {$runit * 1e-3}]] {
+    if {!(abs([dict get $g $key] / $want - 1) < 1e-4)} {
+        fail [format "%s = %.8g, by hand %.8g" $key [dict get $g $key] $want]
+    }
+}
+
+# ---- 2. INL of every sample, from the tap voltages ----------------------
+
+set mids {}
+set worst_all 0
+for {set s 1} {$s <= 40} {incr s} {
+    set g [figures tt_sample_$s]
+    set v0 [dict get $g vt0]
+    set lsb [expr {([dict get $g vt64] - $v0) / 64.0}]
+    if {!($lsb > 0)} { fail "sample $s: step $lsb is not positive" }
+    set worst 0.0
+    set tap 0
+    for {set k 0} {$k <= 64} {incr k} {
+        if {![dict exists $g vt$k]} { fail "sample $s: no vt$k" }
+        set inl [expr {([dict get $g vt$k] - $v0 - $k * $lsb) / $lsb}]
+        if {abs($inl) > $worst} { set worst [expr {abs($inl)}]; set tap $k }
+        if {$k == 32} { lappend mids $inl }
+    }
+    if {!(abs($worst - [dict get $g inl_lsb]) < 1e-6)} {
+        fail [format "sample %d: inl_lsb = %.8g, from the taps %.8g" $s [dict get $g inl_lsb] $worst]
+    }
+    if {$tap != round([dict get $g inl_tap])} {
+        fail "sample $s: inl_tap = [dict get $g inl_tap], from the taps $tap"
+    }
+    if {!(abs([lindex $mids end] - [dict get $g inl_mid_lsb]) < 1e-6)} {
+        fail "sample $s: inl_mid_lsb = [dict get $g inl_mid_lsb], from the taps [lindex $mids end]"
+    }
+    set worst_all [expr {max($worst_all, $worst)}]
+}
+
+# ---- 3. sigma of the middle tap -----------------------------------------
+
+set mean 0.0
+foreach m $mids { set mean [expr {$mean + $m / 40.0}] }
+set var 0.0
+foreach m $mids { set var [expr {$var + ($m - $mean)**2 / 39.0}] }
+set sigma [expr {sqrt($var)}]
+set ratio [expr {$sigma / $s_mid}]
+if {!($ratio > 0.6 && $ratio < 1.5)} {
+    fail [format "sigma of INL(T32) = %.4g LSB, by hand %.4g LSB (ratio %.3f, limits 0.6 to 1.5)" $sigma $s_mid $ratio]
+}
+
+# ---- 4. temperature -----------------------------------------------------
+
+foreach t {-40 85} {
+    set g [figures tt_temp_$t]
+    set dt [expr {$t - 27.0}]
+    set want [expr {($body * (1 + 170e-6 * $dt + 0.4e-6 * $dt**2) + $heads * (1 - 950e-6 * $dt)) * 1e-3}]
+    if {!(abs([dict get $g step_mv] / $want - 1) < 1e-3)} {
+        fail [format "step at %s C = %.8g mV, by hand %.8g mV" $t [dict get $g step_mv] $want]
+    }
+}
+
+puts [format "ladder_hand: unit %.6g Ohm by hand; sigma_unit %.4f %%, INL(T32) sigma %.4g LSB (hand %.4g, ratio %.3f); worst |INL| %.4g LSB" \
+          $runit [expr {100 * $s_unit}] $sigma $s_mid $ratio $worst_all]
+puts "PASS $name"
+exit 0
