@@ -5,12 +5,10 @@
 # ------------------------------------------------------------------------
 """Usage: extblock.py FILE.gds ...
 
-Magic writes rppd (and rhigh) without EXTBlock (111/0), so the kit's DRC
-and LVS decks see no resistor there. Each file is rewritten in place with
-EXTBlock in its top cells, drawn as the kit's rppd PCell draws it: the
-resistor's poly grown by Rppd.d, with the SalBlock beside the body, and
-gaps under EXTB.b closed. A file without such a body is left untouched.
-Exit 0 on success, 1 on any file that fails, 2 on bad arguments.
+Magic writes rppd (and rhigh) bodies without EXTBlock (111/0), and the
+kit's decks see no resistor there. Each file is rewritten in place with
+EXTBlock drawn as the kit's rppd PCell draws it. A file without such a
+body is left untouched.
 """
 import re
 import sys

@@ -120,6 +120,11 @@ a second run adds nothing. A Magic rhigh (PolyRes, SalBlock and pSD, no
 nSD) gets EXTBlock by the same rule, but its missing nSD is not added.
 PolyRes without SalBlock (rsil) is left alone.
 
+*(scratch control, not a project run: `rpl_8_05x1.gds` with its EXTBlock
+removed, `signoff extract` on commit 3e4da54)*: lvs fails with "the
+resistor at (0.25,0.5) has no EXTBlock (111/0), so it is no device" and
+finds 0 of the 8 rppd units.
+
 ## 4. Instances
 
 The instances in `blocks/prims_list.tcl` are listed in the following
