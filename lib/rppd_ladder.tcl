@@ -2,14 +2,11 @@
 # lib/rppd_ladder.tcl
 # Series rppd ladder with taps, end dummies and a ring
 # ------------------------------------------------------------------------
-#
-# N equal units stand side by side, bodies vertical and straight, between
-# two dummy units. Tap Tk joins unit k-1 to unit k at their bottom heads
-# for even k and at their top heads for odd k; T0 and TN are the two ends.
-# Each dummy has both heads on the end tap beside it, so it carries no
-# current and stands at the potential of its neighbour. A closed p+ ring
-# ties the substrate to VSS. Every tap leaves the ring on its own Metal2
-# stub, labelled outside the ring.
+
+# Tap Tk joins unit k-1 to unit k, at the bottom heads for even k and at
+# the top heads for odd k. Each dummy has both heads on the end tap beside
+# it rather than on VSS, so it carries no current and stands at its
+# neighbour's potential, as every inner unit's neighbour does.
 
 namespace eval ::sautune {}
 namespace eval ::sautune::rppd {}
