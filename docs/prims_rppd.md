@@ -185,8 +185,8 @@ lost or added unit (1.6 %) is left to lvs.
 
 Run R1 was `taskset -c 6,7 signoff run signoff/prims.toml -v` (signoff
 1.6c) on commit bf6ba05. It ended `SIGNOFF PASS prims: 5 passed; not
-applicable: lef, rebuilt, goals, faults`. The final run on the commit that
-drops the pending row is named in section 9. The values are from
+applicable: lef, rebuilt, goals, faults`. Run R3 (section 9) on the final
+commit gave the same figures. The values are from
 `build/signoff/prims/spec/values.csv`.
 
 lvs matched 66 devices and 66 ports for `rpl_64_1x1285` and 10 devices and
@@ -296,8 +296,8 @@ for sigma_tot = 2 mV) with room.
 ## 8. Tests
 
 The tests of the ladder and of the EXTBlock step are listed in the
-following table. All passed with `bash tests/run.sh` on commit 9e02f60
-(161 passed, 0 failed, the other project tests included).
+following table. All passed with `taskset -c 6,7 bash tests/run.sh` on
+commit 434919a (161 passed, 0 failed, the other project tests included).
 
 | file | runs in | what |
 |---|---|---|
@@ -312,10 +312,13 @@ so no GDS file is committed.
 
 ## 9. Sign-off run
 
-Run R3 was `taskset -c 6,7 signoff run signoff/prims.toml -v` on the
-commit that drops `r1:primitive:rppd_ladder` from `signoff/pending`. Its
-figures equal those of R1, and its commit and verdict are recorded in the
-report of this part.
+Run R3 was `taskset -c 6,7 signoff run signoff/prims.toml -v` (signoff
+1.6c) on commit 434919a, after `make clean` and `taskset -c 6,7 make
+layout netlist`, with `r1:primitive:rppd_ladder` dropped from
+`signoff/pending`. It ended `SIGNOFF PASS prims: 5 passed; not applicable:
+lef, rebuilt, goals, faults`, with every ladder figure equal to R1's
+(section 6.2). `signoff run signoff/mirror.toml` on the same build ended
+`SIGNOFF OPEN` with only its pending spec rows open, as before this part.
 
 ## 10. Not checked here
 
