@@ -13,7 +13,6 @@
 
 .param il=1u
 .param vend=1.2
-.param nunit=64
 .param uw=1.0
 .param ul=1.285
 .param rzspec=35
