@@ -319,6 +319,8 @@ layout netlist`, with `r1:primitive:rppd_ladder` dropped from
 lef, rebuilt, goals, faults`, with every ladder figure equal to R1's
 (section 6.2). `signoff run signoff/mirror.toml` on the same build ended
 `SIGNOFF OPEN` with only its pending spec rows open, as before this part.
+The same command on commit 5e390eb, which only drops an unused parameter
+from the bench, ended `SIGNOFF PASS` with the same figures.
 
 ## 10. Not checked here
 
