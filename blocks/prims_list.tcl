@@ -11,4 +11,6 @@ set ::sautune_cells {
     idm_3x2_ring    interdigitated_mirror  {3 2 DABCBAD/DCBABCD -ring 0.8}
     cmim_10p        cmim_array             {10 10 8 8 ABABABAB/BABABABA/ABABABAB/BABABABA/ABABABAB/BABABABA/ABABABAB/BABABABA -caps {A B}}
     cmim_1to3       cmim_array             {4 4 2 2 AB/BB}
+    rpl_64_1x1285   rppd_ladder            {64 1.0 1.285}
+    rpl_8_05x1      rppd_ladder            {8 0.5 1.0}
 }

@@ -105,6 +105,9 @@ fi
 if need signoff tests/cmim_hand.tcl; then
     script cmim_hand tclsh tests/cmim_hand.tcl
 fi
+if need signoff tests/ladder_hand.tcl; then
+    script ladder_hand tclsh tests/ladder_hand.tcl
+fi
 
 # failures against the list of misses
 declare -A why=()
