@@ -1,13 +1,20 @@
-# interdigitated_mirror: sg13_hv_nmos devices of equal finger W and L drawn
-# in units of two fingers around a shared drain (S-g-D-g-S), from a pattern
-# of units such as "DAABBBBAAD" (rows separated by "/"; see pattern.tcl for
-# the rules and the refusals). Every unit boundary and both row ends are the
-# common source S; the dummy units D have both diffusions on S and the gate
-# on VSS, so no dummy touches a drain (design review O2).
+# ------------------------------------------------------------------------
+# lib/interdigitated_mirror.tcl
+# Interdigitated hv MOS devices in two-finger units
+# ------------------------------------------------------------------------
+# Devices of equal finger W and L drawn in units of two fingers around a
+# shared drain (S-g-D-g-S), from a pattern of units such as "DAABBBBAAD"
+# (rows separated by "/"; see pattern.tcl for the rules and the refusals).
+# Every unit boundary and both row ends are the common source S; the dummy
+# units D have both diffusions on S and the gate on the bulk, so no dummy
+# touches a drain (a hot dummy would leak into it). The mirror itself is sg13_hv_nmos;
+# the rows are shared with the common-centroid pair, which also draws
+# sg13_hv_pmos (plan key mos, n or p).
 #
 # A row, bottom to top (y in um from the row's base):
-#   substrate tie strip (hvpsd, contacts, Metal1) on VSS; LU.b wants every
-#     n+ active within 20 um of a tie, so each row carries its own;
+#   bulk tie strip (contacts, Metal1) on the bulk: p+ (hvpsd) for n devices,
+#     n+ in the NWell (hvnsd) for p; LU.b and LU.a want every device
+#     diffusion within 20 um of a tie, so each row carries its own;
 #   one Metal2 drain track per device of the row;
 #   the diffusion, W tall, fingers of poly L wide at the pitch L + SD;
 #     a contact column in every slot, Metal1 over it; drain slots run down
@@ -24,35 +31,35 @@
 namespace eval ::sautune {}
 namespace eval ::sautune::idm {}
 
-# The layout plan shared by the drawing proc and the netlist writer.
-proc ::sautune::idm::plan {w l pattern nets snet vssnet} {
+# Finger W and L against the grid and the rules; WHO names the caller.
+proc ::sautune::idm::check_size {who w l} {
     foreach {v what} [list $w "finger W" $l "L"] {
         if {![string is double -strict $v] || $v <= 0} {
-            error "interdigitated_mirror: $what '$v' is not a positive number of um"
+            error "$who: $what '$v' is not a positive number of um"
         }
     }
     foreach {v what} [list $w "finger W" $l "L"] {
         if {abs($v - [::sautune::snap $v]) > 1e-9} {
-            error "interdigitated_mirror: $what = $v um is off the 5 nm grid"
+            error "$who: $what = $v um is off the 5 nm grid"
         }
     }
     if {$l < [::sautune::rule Gat.a3] - 1e-9} {
-        error "interdigitated_mirror: L = $l um is below Gat.a3 = [::sautune::rule Gat.a3] um (thick-oxide gate length)"
+        error "$who: L = $l um is below Gat.a3 = [::sautune::rule Gat.a3] um (thick-oxide gate length)"
     }
     if {$w < [::sautune::rule Cnt.a] + 2 * [::sautune::rule Cnt.c] - 1e-9} {
-        error "interdigitated_mirror: finger W = $w um holds no contact (Cnt.a + 2 Cnt.c)"
+        error "$who: finger W = $w um holds no contact (Cnt.a + 2 Cnt.c)"
     }
-    set frows [::sautune::pattern::from_units $pattern]
-    set fing [::sautune::pattern::fingers $frows]
-    if {[dict size $fing] == 0} {
-        error "interdigitated_mirror: pattern '$pattern' has no device"
-    }
+}
+
+# Device letters of FING with their nets: a list {letter gate drain ...}
+# and the port order (bulk, source, then each gate and drain once).
+proc ::sautune::idm::nets {who fing nets snet vssnet} {
     set dev {}
     foreach d [dict keys $fing] {
         if {[dict exists $nets $d]} {
             set m [dict get $nets $d]
             if {![dict exists $m g] || ![dict exists $m d]} {
-                error "interdigitated_mirror: nets of $d need g and d, got '$m'"
+                error "$who: nets of $d need g and d, got '$m'"
             }
             lappend dev $d [dict get $m g] [dict get $m d]
         } else {
@@ -61,17 +68,37 @@ proc ::sautune::idm::plan {w l pattern nets snet vssnet} {
     }
     foreach d [dict keys $nets] {
         if {![dict exists $fing $d]} {
-            error "interdigitated_mirror: nets name device $d, which the pattern lacks"
+            error "$who: nets name device $d, which the pattern lacks"
         }
     }
-    # the port order: VSS, S, then each device's gate and drain, once each
     set ports [list $vssnet $snet]
     foreach {d g dr} $dev {
         foreach n [list $g $dr] {
             if {[lsearch -exact $ports $n] < 0} { lappend ports $n }
         }
     }
-    return [dict create frows $frows fingers $fing dev $dev ports $ports]
+    return [list $dev $ports]
+}
+
+# The layout plan shared by the drawing proc and the netlist writer.
+proc ::sautune::idm::plan {w l pattern nets snet vssnet} {
+    check_size interdigitated_mirror $w $l
+    set frows [::sautune::pattern::from_units $pattern]
+    set fing [::sautune::pattern::fingers $frows]
+    if {[dict size $fing] == 0} {
+        error "interdigitated_mirror: pattern '$pattern' has no device"
+    }
+    lassign [nets interdigitated_mirror $fing $nets $snet $vssnet] dev ports
+    return [dict create frows $frows fingers $fing dev $dev ports $ports mos n]
+}
+
+# Magic types of each device kind: channel diffusion, transistor, its
+# contact, and the row tie (the bulk's diffusion and contact)
+proc ::sautune::idm::layers {mos} {
+    return [dict get {
+        n {diff hvndiff fet hvnfet dc hvndc tiediff hvpsd tiecont hvpsc}
+        p {diff hvpdiff fet hvpfet dc hvpdc tiediff hvnsd tiecont hvnsc}
+    } $mos]
 }
 
 # Geometry constants, each from the rules it must meet.
@@ -125,38 +152,51 @@ proc ::sautune::interdigitated_mirror {name w l pattern args} {
     set P [idm::plan $w $l $pattern [dict get $o -nets] [dict get $o -s] [dict get $o -vss]]
     newcell $name
     set info [idm::draw 0 0 $w $l $P]
-    set ports [dict get $P ports]
+    idm::frame $info [dict get $P ports] [dict get $o -ring] [dict get $P mos]
+    return [dict get $P ports]
+}
+
+# Around the drawn rows of MOS devices (n or p): a guard ring RW wide (none
+# for 0) tied to the first port, a p+ ring for n and an n+ NWell ring for p,
+# and the ports labelled at the columns' tops. P devices without a ring get
+# an NWell of their own over the rows.
+proc ::sautune::idm::frame {info ports rw mos} {
+    set kind [dict get {n p p n} $mos]
     set ytop [dict get $info ytop]
-    set rw [dict get $o -ring]
     if {$rw > 0} {
         # the ring 0.5 um clear of every shape; the columns cross its top
-        # side in Metal3 and the VSS column drops onto it
+        # side in Metal3 and the bulk column drops onto it
         set m 0.5
         set ih [expr {$ytop + 2 * $m}]
-        draw_ring -$m -$m [expr {[dict get $info xr] + 2 * $m}] $ih $rw [dict get $o -vss]
+        ::sautune::draw_ring -$m -$m [expr {[dict get $info xr] + 2 * $m}] $ih $rw [lindex $ports 0] 0 $kind
         set yr [expr {$ih - $m + $rw / 2.0}]
         set ytop [expr {$yr + $rw / 2.0 + 1.0}]
         foreach n $ports {
             set xc [dict get $info col,$n]
-            rect m3 [expr {$xc - 0.2}] [dict get $info ytop] [expr {$xc + 0.2}] $ytop
+            ::sautune::rect m3 [expr {$xc - 0.2}] [dict get $info ytop] [expr {$xc + 0.2}] $ytop
         }
-        via v12 [dict get $info col,[lindex $ports 0]] $yr
+        ::sautune::via v12 [dict get $info col,[lindex $ports 0]] $yr
+    } elseif {$mos eq "p"} {
+        set e [expr {max([::sautune::rule NW.c1], [::sautune::rule NW.e1])}]
+        ::sautune::rect nwell -$e -$e [expr {[dict get $info xd] + $e}] [expr {[dict get $info ytop] + $e}]
     }
     set idx 0
     foreach n $ports {
         incr idx
         set xc [dict get $info col,$n]
-        pin $n m3 [expr {$xc - 0.2}] [expr {$ytop - 0.8}] [expr {$xc + 0.2}] $ytop $idx
+        ::sautune::pin $n m3 [expr {$xc - 0.2}] [expr {$ytop - 0.8}] [expr {$xc + 0.2}] $ytop $idx
     }
-    return $ports
 }
 
 # Draw the rows and columns into the current cell with the lower left at
-# (x0,y0). Returns a dict: xr (right edge of the columns), ytop, col,NET
-# (each column's centre x).
+# (x0,y0). Returns a dict: xr (right edge of the columns), ytop, xd (right
+# edge of the diffusion), col,NET (each column's centre x). A row of
+# dummies only is drawn like any other, with no drain track.
 proc ::sautune::idm::draw {x0 y0 w l P} {
     set G [geo]
     dict with G {}
+    set L [layers [dict get $P mos]]
+    dict with L {}
     set p [expr {$l + $sd}]
     set frows [dict get $P frows]
     set ports [dict get $P ports]
@@ -187,8 +227,8 @@ proc ::sautune::idm::draw {x0 y0 w l P} {
         }
         set devs [lsort $devs]
         # substrate tie
-        ::sautune::rect hvpsd $x0 $yb $xdiff [expr {$yb + $tie}]
-        ::sautune::rect hvpsc [expr {$x0 + $cc}] [expr {$yb + $cc}] [expr {$xdiff - $cc}] [expr {$yb + $tie - $cc}]
+        ::sautune::rect $tiediff $x0 $yb $xdiff [expr {$yb + $tie}]
+        ::sautune::rect $tiecont [expr {$x0 + $cc}] [expr {$yb + $cc}] [expr {$xdiff - $cc}] [expr {$yb + $tie - $cc}]
         ::sautune::rect m1 $x0 $yb [dict get $col [lindex $ports 0]] [expr {$yb + $tie}]
         ::sautune::via v12 [dict get $col [lindex $ports 0]] [expr {$yb + $tie / 2.0}]
         # drain tracks
@@ -199,16 +239,15 @@ proc ::sautune::idm::draw {x0 y0 w l P} {
             set y [expr {$y + $pitch}]
         }
         set yd [expr {$y - $pitch + $trk + $dgap}]
-        if {![llength $devs]} { error "interdigitated_mirror: row '$row' has no device" }
         set yt [expr {$yd + $w}]
         # diffusion and fingers
         set xe [expr {$x0 + $n * $p + $sd}]
-        ::sautune::rect hvndiff $x0 $yd $xe $yt
+        ::sautune::rect $diff $x0 $yd $xe $yt
         set ybar [expr {$yt + $bar0}]
         for {set f 0} {$f < $n} {incr f} {
             set xf [expr {$x0 + $sd + $f * $p}]
             ::sautune::rect poly $xf [expr {$yd - $endcap}] [expr {$xf + $l}] [expr {$ybar + $bar}]
-            ::sautune::rect hvnfet $xf $yd [expr {$xf + $l}] $yt
+            ::sautune::rect $fet $xf $yd [expr {$xf + $l}] $yt
         }
         # gate tracks: the dummies' (VSS) first, then one per device
         set y [expr {$ybar + $bar + $gap}]
@@ -223,7 +262,7 @@ proc ::sautune::idm::draw {x0 y0 w l P} {
         # slots: contact column and Metal1 stripe
         for {set j 0} {$j <= $n} {incr j} {
             set xs [expr {$x0 + $sd / 2.0 + $j * $p}]
-            ::sautune::rect hvndc [expr {$xs - $cw / 2.0}] [expr {$yd + $cc}] [expr {$xs + $cw / 2.0}] [expr {$yt - $cc}]
+            ::sautune::rect $dc [expr {$xs - $cw / 2.0}] [expr {$yd + $cc}] [expr {$xs + $cw / 2.0}] [expr {$yt - $cc}]
             set net [::sautune::pattern::slot_net $row $j]
             if {$j % 2 && $net eq "S"} {
                 # a dummy's middle slot: strapped over the left finger to
@@ -272,13 +311,12 @@ proc ::sautune::idm::draw {x0 y0 w l P} {
         set xc [dict get $col $n]
         ::sautune::rect m3 [expr {$xc - $colw / 2.0}] $y0 [expr {$xc + $colw / 2.0}] $ytop
     }
-    set out [dict create xr [expr {$xcol0 + $colpitch * ([llength $ports] - 1) + $colw}] ytop $ytop]
+    set out [dict create xr [expr {$xcol0 + $colpitch * ([llength $ports] - 1) + $colw}] ytop $ytop xd $xdiff]
     dict for {k v} $col { dict set out col,$k $v }
     return $out
 }
 
-# Its SPICE subcircuit, from the same plan: one sg13_hv_nmos a device with
-# all its fingers (w is the total width, ng the fingers), and the dummies.
+# Its SPICE subcircuit, from the same plan.
 proc ::sautune::interdigitated_mirror_spice {name w l pattern args} {
     set o [idm::opts $args]
     set snet [dict get $o -s]
@@ -286,15 +324,24 @@ proc ::sautune::interdigitated_mirror_spice {name w l pattern args} {
     set P [idm::plan $w $l $pattern [dict get $o -nets] $snet $vssnet]
     set out ".subckt $name [join [dict get $P ports]]\n"
     append out "* interdigitated mirror, pattern $pattern, finger $w/$l um\n"
+    append out [idm::devices $P $w $l $snet $vssnet]
+    append out ".ends $name\n"
+    return $out
+}
+
+# The device lines of plan P: one a device with all its fingers (w is the
+# total width, ng the fingers), then the dummies, gates on the bulk.
+proc ::sautune::idm::devices {P w l snet vssnet} {
+    set model [dict get {n sg13_hv_nmos p sg13_hv_pmos} [dict get $P mos]]
+    set out ""
     foreach {d g dr} [dict get $P dev] {
         set nf [dict get [dict get $P fingers] $d]
-        append out "XM$d $dr $g $snet $vssnet sg13_hv_nmos w=[::sautune::snap [expr {$w * $nf}]]u l=${l}u ng=$nf m=1\n"
+        append out "XM$d $dr $g $snet $vssnet $model w=[::sautune::snap [expr {$w * $nf}]]u l=${l}u ng=$nf m=1\n"
     }
     set nd 0
     foreach row [dict get $P frows] {
         incr nd [regexp -all D $row]
     }
-    append out "XMDUM $snet $vssnet $snet $vssnet sg13_hv_nmos w=[::sautune::snap [expr {$w * $nd}]]u l=${l}u ng=$nd m=1\n"
-    append out ".ends $name\n"
+    append out "XMDUM $snet $vssnet $snet $vssnet $model w=[::sautune::snap [expr {$w * $nd}]]u l=${l}u ng=$nd m=1\n"
     return $out
 }

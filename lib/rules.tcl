@@ -34,6 +34,8 @@ namespace eval ::sautune::rules {
         Vn.a    0.19
         Vn.c1   0.05
         pSD.j1  0.40
+        NW.c1   0.62
+        NW.e1   0.62
         LU.b    20.0
     }
 }

@@ -1,0 +1,176 @@
+# ------------------------------------------------------------------------
+# lib/common_centroid_pair.tcl
+# Two matched hv MOS devices in a 2-D common centroid
+# ------------------------------------------------------------------------
+# Devices A and B (sg13_hv_nmos or sg13_hv_pmos) of equal finger W and L,
+# drawn with the rows of the interdigitated mirror: units of two fingers
+# around a drain, every boundary on the common source S. Each device row
+# holds the same number of A and B units, in the order ABBA ABBA ... and
+# the next row swapped (BAAB ...), so both centroids sit at the centre in x
+# and in y. Every device row ends in a dummy unit on both sides, and a row
+# of dummy units lies below and above the device rows. Dummies have both
+# diffusions on S and the gate on the bulk, which turns them off.
+#
+# Examples of the unit rows, with dummies (D):
+#   4 fingers a device, 1 row    DDDDDD / DABBAD / DDDDDD
+#   4 fingers a device, 2 rows   DDDD / DABD / DBAD / DDDD
+#   8 fingers a device, 2 rows   DDDDDD / DABBAD / DBAABD / DDDDDD
+# A split that cannot put both centroids at the centre (2 fingers a device,
+# or an odd number of units a row in an odd number of rows) is refused.
+#
+# The bulk is the substrate (VSS) for n devices and the NWell (VDD) for p;
+# the guard ring is p+ for n and the n+ NWell ring for p, tied to the bulk.
+# P devices without a ring still get an NWell over the rows.
+
+namespace eval ::sautune {}
+namespace eval ::sautune::ccp {}
+
+# ---- options ----------------------------------------------------------------
+
+# Options of the drawing proc and the netlist writer, with defaults:
+#   -ga GA -da DA -gb GB -db DB   gates and drains of A and B
+#   -s S                          the common source
+#   -b VSS (n) or VDD (p)         the bulk, its ties and the dummy gates
+#   -ring 0                       guard ring width, 0 for none
+proc ::sautune::ccp::opts {mos argl} {
+    if {$mos ni {n p}} {
+        error "common_centroid_pair: device type '$mos' is neither n (sg13_hv_nmos) nor p (sg13_hv_pmos)"
+    }
+    set o [dict create -ga GA -da DA -gb GB -db DB -s S \
+        -b [dict get {n VSS p VDD} $mos] -ring 0]
+    if {[llength $argl] % 2} {
+        error "common_centroid_pair: options come in pairs, got '$argl'"
+    }
+    foreach {k v} $argl {
+        if {![dict exists $o $k]} {
+            error "common_centroid_pair: unknown option '$k' ([join [dict keys $o]])"
+        }
+        dict set o $k $v
+    }
+    foreach k {-ga -da -gb -db -s -b} {
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} [dict get $o $k]]} {
+            error "common_centroid_pair: $k '[dict get $o $k]' is not a net name"
+        }
+    }
+    set rw [dict get $o -ring]
+    if {![string is double -strict $rw] || $rw < 0} {
+        error "common_centroid_pair: -ring '$rw' is not 0 (no ring) or a ring width in um"
+    }
+    if {$rw > 0} { ::sautune::guard_ring_check 1 1 $rw }
+    return $o
+}
+
+# ---- plan -------------------------------------------------------------------
+
+# The unit rows of A and B, dummies included, bottom row first.
+proc ::sautune::ccp::unit_rows {fingers rows} {
+    foreach {v what} [list $fingers "fingers a device" $rows "rows"] {
+        if {![string is integer -strict $v] || $v < 1} {
+            error "common_centroid_pair: $what '$v' is not a positive whole number"
+        }
+    }
+    if {$fingers % 2} {
+        error "common_centroid_pair: $fingers fingers a device is odd; units are two fingers around a drain"
+    }
+    set units [expr {$fingers / 2}]
+    if {$units % $rows} {
+        error "common_centroid_pair: $units units a device do not split evenly over $rows rows"
+    }
+    set k [expr {2 * $units / $rows}]
+    set out [list [string repeat D [expr {$k + 2}]]]
+    for {set r 0} {$r < $rows} {incr r} {
+        set row D
+        for {set i 0} {$i < $k} {incr i} {
+            set a [expr {($i % 4 == 0 || $i % 4 == 3) == ($r % 2 == 0)}]
+            append row [expr {$a ? "A" : "B"}]
+        }
+        lappend out ${row}D
+    }
+    lappend out [string repeat D [expr {$k + 2}]]
+    return $out
+}
+
+# Centroid of each device in finger pitches from the centre (x) and rows
+# from the centre (y), over finger rows FROWS: a dict letter -> {x y}.
+proc ::sautune::ccp::centroids {frows} {
+    set n [llength $frows]
+    set sx [dict create]
+    set sy [dict create]
+    set cnt [dict create]
+    set r 0
+    foreach row $frows {
+        set len [string length $row]
+        for {set i 0} {$i < $len} {incr i} {
+            set c [string index $row $i]
+            if {$c eq "D"} continue
+            dict incr cnt $c
+            foreach {var v} [list sx [expr {$i - ($len - 1) / 2.0}] sy [expr {$r - ($n - 1) / 2.0}]] {
+                if {![dict exists [set $var] $c]} { dict set $var $c 0.0 }
+                dict set $var $c [expr {[dict get [set $var] $c] + $v}]
+            }
+        }
+        incr r
+    }
+    set out [dict create]
+    foreach c [lsort [dict keys $cnt]] {
+        set m [dict get $cnt $c]
+        dict set out $c [list [expr {[dict get $sx $c] / $m}] [expr {[dict get $sy $c] / $m}]]
+    }
+    return $out
+}
+
+# The layout plan shared by the drawing proc and the netlist writer, in the
+# form of the interdigitated mirror's plan.
+proc ::sautune::ccp::plan {mos w l fingers rows o} {
+    set who common_centroid_pair
+    ::sautune::idm::check_size $who $w $l
+    set urows [unit_rows $fingers $rows]
+    set frows {}
+    foreach row $urows {
+        set f ""
+        foreach c [split $row ""] { append f $c$c }
+        lappend frows $f
+    }
+    ::sautune::pattern::check [lrange $frows 1 end-1]
+    set cen [centroids $frows]
+    lassign [dict get $cen A] xa ya
+    lassign [dict get $cen B] xb yb
+    if {abs($xa - $xb) > 1e-9 || abs($ya - $yb) > 1e-9} {
+        error "$who: $fingers fingers a device in $rows row[expr {$rows == 1 ? "" : "s"}] ([join [lrange $urows 1 end-1] /]) have no common centroid"
+    }
+    set nets [dict create \
+        A [dict create g [dict get $o -ga] d [dict get $o -da]] \
+        B [dict create g [dict get $o -gb] d [dict get $o -db]]]
+    set fing [::sautune::pattern::fingers $frows]
+    lassign [::sautune::idm::nets $who $fing $nets [dict get $o -s] [dict get $o -b]] dev ports
+    foreach {d g dr} $dev {
+        if {$dr in [list [dict get $o -s] [dict get $o -b]]} {
+            error "$who: the drain of $d is on [expr {$dr eq [dict get $o -s] ? "the source" : "the bulk"}] net '$dr'"
+        }
+    }
+    return [dict create frows $frows fingers $fing dev $dev ports $ports mos $mos \
+        units [join $urows /] centroids $cen]
+}
+
+# ---- drawing and netlist ----------------------------------------------------
+
+# Draw the pair as cell NAME. Returns its ports.
+proc ::sautune::common_centroid_pair {name mos w l fingers rows args} {
+    set o [ccp::opts $mos $args]
+    set P [ccp::plan $mos $w $l $fingers $rows $o]
+    newcell $name
+    set info [idm::draw 0 0 $w $l $P]
+    idm::frame $info [dict get $P ports] [dict get $o -ring] $mos
+    return [dict get $P ports]
+}
+
+# Its SPICE subcircuit, from the same plan.
+proc ::sautune::common_centroid_pair_spice {name mos w l fingers rows args} {
+    set o [ccp::opts $mos $args]
+    set P [ccp::plan $mos $w $l $fingers $rows $o]
+    set out ".subckt $name [join [dict get $P ports]]\n"
+    append out "* common-centroid pair [dict get $P units], finger $w/$l um\n"
+    append out [idm::devices $P $w $l [dict get $o -s] [dict get $o -b]]
+    append out ".ends $name\n"
+    return $out
+}
