@@ -102,6 +102,9 @@ fi
 if need signoff tests/core_lin_hand.tcl; then
     script core_lin_hand tclsh tests/core_lin_hand.tcl
 fi
+if need signoff tests/pair_offset_hand.tcl; then
+    script pair_offset_hand tclsh tests/pair_offset_hand.tcl
+fi
 
 # failures against the list of misses
 declare -A why=()

@@ -12,10 +12,10 @@ Runs named below:
 |---|---|---|---|
 | R1 | `taskset -c 2,3 signoff run signoff/prims.toml -v` (signoff 1.6c) | 50edd2c | `SIGNOFF PASS prims: 5 passed` |
 | R2 | `taskset -c 2,3 signoff sim signoff/prims.toml pair_offset --corner tt --samples 200` | 4f154a8 | design time, not a sign-off |
-| R3 | `taskset -c 2,3 signoff run signoff/prims.toml -v`, final | see section 8 | see section 8 |
+| R3 | `taskset -c 2,3 make layout netlist`, then `taskset -c 2,3 signoff run signoff/prims.toml -v` | f6f0269 | `SIGNOFF PASS prims: 5 passed`, figures equal to R1's |
 
-S1 and S2 are scratch runs (not project runs): ngspice 45 by hand on R2's
-extracted netlists, described where they are used.
+S1 is a scratch run (not a project run): ngspice 45 by hand on R2's
+extracted netlists, described where it is used.
 
 ## 1. NWell guard ring
 
@@ -215,21 +215,28 @@ of the hand figures, well inside a factor of 2. Sigmas and means are over
 the samples' run logs (sigma with N - 1); signoff's own line gives the
 same 3 s bounds.
 
-The other figures were compared once with a second simulation:
+The other figures are compared with second simulations by
+`tests/pair_offset_hand.tcl` (run by `tests/run.sh`), which runs the bench at
+tt 27 C without mismatch and then ngspice on the same extracted netlist:
 
-- Sign and scale of vos (S1): R2's deck with a 5 mV source in series with
-  B's gate inside each pair (B then needs 5 mV more, like a higher VT)
-  prints vos_n_mv = +4.9998 and vos_p_mv = +4.9998.
-- gm/I (S2): each pair's A with S held at its tt value by an ideal source,
-  GA stepped by +-1 mV, gm/I = ln(I+/I-)/2 mV: 30.45 and 27.13 1/V, against
-  the bench's 30.38 and 27.08 1/V (within 0.3 %).
+- Sign and scale of vos: a source of +5 mV, then -5 mV, in series with B's
+  gate inside each pair (B then needs that much more, like a higher VT)
+  must move vos_n_mv and vos_p_mv by the same amount and sign within 1 %.
+  By hand (S1) the +5 mV case printed +4.9998 mV for both pairs.
+- gm/I: each pair's A with S held at the bench's V(S) by an ideal source,
+  GA stepped by +-1 mV, gm/I = ln(I+/I-)/2 mV, must agree with the bench
+  within 2 %: 30.45 and 27.13 1/V against 30.38 and 27.08 1/V. n_slope and
+  nut_mv must equal 1/(UT gm/I) and n UT.
+
+The script failed, as it must, on a copy of the bench with the p pair's
+vos sign turned, with gm/I doubled, and with n_slope_n not printed.
 
 ## 8. Sign-off
 
 R1 ended `SIGNOFF PASS prims: 5 passed; not applicable: lef, rebuilt,
 goals, faults`, with drc, lvs and pex passed on all seven listed cells and
-all seven spec items met. R3 is the same command on the final commit of
-the branch; its result is given in the hand-over report.
+all seven spec items met. R3, on the commit that narrows the pending list,
+ended the same way with the same figures.
 
 `r1:primitive:common_centroid_pair` and `r1:primitive:guard_ring` are
 dropped from `signoff/pending`: the n+ ring is signed off inside
