@@ -13,4 +13,8 @@ set ::sautune_cells {
     cmim_1to3       cmim_array             {4 4 2 2 AB/BB}
     rpl_64_1x1285   rppd_ladder            {64 1.0 1.285}
     rpl_8_05x1      rppd_ladder            {8 0.5 1.0}
+    ccp_n100_ring   common_centroid_pair   {n 5 5 4 2 -ring 0.5}
+    ccp_p100_nring  common_centroid_pair   {p 5 5 4 2 -ring 0.5}
+    ccp_n4          common_centroid_pair   {n 1 1 4 1}
+    ccp_p4          common_centroid_pair   {p 1 1 4 1}
 }

@@ -61,6 +61,8 @@ namespace eval ::sautune::rules {
         Rppd.c  0.20
         Rppd.d  0.18
         Rppd.e  0.50
+        NW.c1   0.62
+        NW.e1   0.62
         LU.b    20.0
     }
 }

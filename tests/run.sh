@@ -99,14 +99,10 @@ if need tclsh "the test files"; then
 fi
 
 # benches' figures against a hand calculation (they need the build)
-if need signoff tests/core_lin_hand.tcl; then
-    script core_lin_hand tclsh tests/core_lin_hand.tcl
-fi
-if need signoff tests/cmim_hand.tcl; then
-    script cmim_hand tclsh tests/cmim_hand.tcl
-fi
-if need signoff tests/ladder_hand.tcl; then
-    script ladder_hand tclsh tests/ladder_hand.tcl
+if need signoff "tests/*_hand.tcl"; then
+    for f in tests/*_hand.tcl; do
+        script "$(basename "$f" .tcl)" tclsh "$f"
+    done
 fi
 
 # failures against the list of misses
