@@ -1,7 +1,7 @@
-# sautune-mirror: one target per view.
-#   make        every layout and netlist, then the sign-off
-#   make test   the own tests, then the same sign-off
-# Each signoff configuration is run once by either target.
+# ------------------------------------------------------------------------
+# Makefile
+# Layouts, netlists, sign-off and tests of sautune-mirror
+# ------------------------------------------------------------------------
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
@@ -14,10 +14,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: all layout gds netlist signoff test clean
 all: signoff
 
-# layout: Magic draws build/mag/CELL.mag and writes build/gds/CELL.gds
-# (the gds view comes with it); it stops on any Magic DRC error. Magic's
-# GDS lacks EXTBlock over rppd bodies, so blocks/extblock.py adds it to
-# every GDS of the list before signoff reads them.
+# ---- layout -----------------------------------------------------------------
+
+# Magic's GDS lacks EXTBlock over rppd bodies, so blocks/extblock.py adds
+# it to every GDS of a list before signoff reads them.
 layout gds: build/gds/.prims build/gds/.mirror
 
 gds_of = $(shell echo 'source $(1); foreach {c p a} $$::sautune_cells {puts build/gds/$$c.gds}' | tclsh)
@@ -32,7 +32,8 @@ build/gds/.mirror: $(LIB) $(BLOCKS) blocks/mirror_list.tcl blocks/extblock.py li
 	$(PYTHON_EXE) blocks/extblock.py $(call gds_of,blocks/mirror_list.tcl)
 	touch $@
 
-# netlist: the primitives' own writers, and xschem for the blocks
+# ---- netlist ----------------------------------------------------------------
+
 netlist: build/netlist/.prims build/netlist/mirror_core.spice
 
 build/netlist/.prims: $(LIB) blocks/prims_list.tcl
@@ -42,7 +43,9 @@ build/netlist/.prims: $(LIB) blocks/prims_list.tcl
 build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/netlist.sh
 	bash xschem/netlist.sh $* build/netlist
 
-# signoff: every configuration, each once; all run even if one fails
+# ---- sign-off and tests ------------------------------------------------------
+
+# each configuration once; all run even if one fails
 signoff: layout netlist
 	@st=0; for c in $(CONFIGS); do signoff run $$c || st=1; done; exit $$st
 

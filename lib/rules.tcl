@@ -1,11 +1,15 @@
-# Layout rule values used by the primitive library, in microns.
-# Each key is the rule's name in "SG13G2 Layout Rules" (the kit's layout rule
-# document, chapters 5, 6 and 7); the values are those of the kit's KLayout DRC
-# deck (its default rule table). Drawing code takes its numbers from here and
-# nowhere else; the derived pitches below say which rules set them.
+# ------------------------------------------------------------------------
+# lib/rules.tcl
+# Layout rule values of the primitive library
+# ------------------------------------------------------------------------
 
+# Keys are rule names of SG13G2 Layout Rules; values in um (MIM.g in um2)
+# are those of the kit's KLayout DRC deck. Drawing code takes its numbers
+# from here and nowhere else.
 namespace eval ::sautune::rules {
     variable r
+
+    # active, gate and contact
     array set r {
         Act.a   0.15
         Act.b   0.21
@@ -20,6 +24,10 @@ namespace eval ::sautune::rules {
         Cnt.d   0.07
         Cnt.e   0.14
         Cnt.f   0.11
+    }
+
+    # metals and vias
+    array set r {
         M1.a    0.16
         M1.b    0.18
         M1.c1   0.05
@@ -40,6 +48,19 @@ namespace eval ::sautune::rules {
         TV1.d   0.42
         TM1.a   1.64
         TM1.b   1.64
+    }
+
+    # implants, wells and latch-up
+    array set r {
+        pSD.j1  0.40
+        pSD.n   0.18
+        NW.c1   0.62
+        NW.e1   0.62
+        LU.b    20.0
+    }
+
+    # MIM capacitor
+    array set r {
         MIM.a   1.14
         MIM.b   0.60
         MIM.c   0.60
@@ -47,8 +68,10 @@ namespace eval ::sautune::rules {
         MIM.e   0.60
         MIM.f   1.30
         MIM.g   5625.0
-        pSD.j1  0.40
-        pSD.n   0.18
+    }
+
+    # rppd resistor
+    array set r {
         Sal.b   0.42
         Sal.c   0.20
         Sal.d   0.20
@@ -61,13 +84,12 @@ namespace eval ::sautune::rules {
         Rppd.c  0.20
         Rppd.d  0.18
         Rppd.e  0.50
-        NW.c1   0.62
-        NW.e1   0.62
-        LU.b    20.0
     }
 }
 
-# rule NAME -> value in um; an unknown name is an error, never a default.
+# ---- lookup -----------------------------------------------------------------
+
+# an unknown name is an error, never a default
 proc ::sautune::rule {name} {
     variable ::sautune::rules::r
     if {![info exists r($name)]} {
@@ -76,7 +98,7 @@ proc ::sautune::rule {name} {
     return $r($name)
 }
 
-# Snap a value in um to the 5 nm manufacturing grid.
+# snap to the 5 nm grid
 proc ::sautune::snap {x} {
     return [format %.3f [expr {round($x / 0.005) * 0.005}]]
 }
