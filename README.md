@@ -8,18 +8,23 @@ currents and filter cutoffs tunable over decades and trimmed on chip:
   that draws a cell from parameters in microns and a proc that writes its
   SPICE subcircuit from the same parameters. Rule values live in one table
   (`lib/rules.tcl`) under the names of the kit's *SG13G2 Layout Rules*.
-  Built so far: `guard_ring` (closed p+ substrate ring) and
-  `interdigitated_mirror` (units of two fingers around a shared drain,
-  dummies at the ends with both diffusions on the common source and the
-  gate on VSS; a pattern that would put a drain beside a dummy is refused).
+  The primitives are `guard_ring` (closed p+ substrate ring, or n+ ring in
+  NWell), `interdigitated_mirror` (units of two fingers around a shared
+  drain, dummy units at the row ends), `common_centroid_pair` (nmos or
+  pmos, ABBA/BAAB rows, dummies on every side), `cmim_array` (cap_cmim
+  units with a dummy ring and an assignment map) and `rppd_ladder` (N rppd
+  units in series, every tap on metal, end dummies). Eleven instances are
+  signed off by `signoff/prims.toml`, among them the OTA's input pairs
+  (100 um2 a device), a 9.8 pF split capacitor and the 64-unit trim ladder
+  (400 Ohm units, 0.4 mV steps at 1 uA). The datasheet is
+  `docs/primitives.md`, with one for each newer primitive beside it.
 - `mirror_core`: the three matched devices of the mirror, M1 (diode at IN),
   M2 (gate VG2, drain OUT) and the keeper MK (gate VC, drain VDD), each
   400/1 um in 40 fingers, interdigitated with dummies in a guard ring tied to
   VSS. Ports `IN OUT VG2 VC VDD S VSS`. Schematic `xschem/mirror_core.sch`,
   layout `blocks/mirror_core.tcl`.
-- Planned (see `signoff/pending`): the common-centroid pair, cap_cmim array
-  and rppd ladder primitives; the whole trimmable mirror (OTA with M1 as a
-  diode in its loop, gain set by VG2 - VG, 6-bit rppd trim ladder); a
+- Planned (see `signoff/pending`): the whole trimmable mirror (OTA with M1
+  as a diode in its loop, gain set by VG2 - VG, 6-bit rppd trim ladder); a
   tunable OTA, a gm-C low-pass and the hand-over views.
 
   The whole mirror must hold a low-leakage clamp at IN (for example a PMOS
@@ -45,12 +50,15 @@ and of every part of the plan not built yet; CI prints it.
     make          # every layout (Magic) and netlist (xschem, the primitives' writers), then the sign-off
     make test     # the own tests (tests/run.sh), then the same sign-off
 
-`bash .ci/run` checks the tools, installs tcllib if it is missing, runs
-`make test` once, prints `signoff/pending` and ends with `N passed, N failed`.
+`bash .ci/run` checks the tools, installs tcllib and the klayout module if
+they are missing, runs `make test` once, prints `signoff/pending` and ends
+with `N passed, N failed`.
 
 ## Tools
 
 Magic 8.3 with the kit's `ihp-sg13g2.magicrc` (layout, extraction),
+KLayout's Python module (`$PYTHON_EXE`, adds EXTBlock over rppd bodies in
+the build; `.ci/run` installs it with pip where it is missing),
 KLayout with the kit's DRC and LVS decks and netgen (run by `signoff`),
 xschem 3.4 with the kit's xschemrc (schematics, netlists), ngspice 45 with
 the kit's `.spiceinit` and models (benches, run by `signoff`), tclsh 8.6
@@ -67,4 +75,5 @@ The benches are plain ngspice decks run by `signoff`; CACE is not used yet
     benches/   ngspice decks
     signoff/   configurations, the locked limits, pending
     tests/     own tests; tests/cases (own inputs), tests/fixtures, tests/faults
-    docs/      reports, each naming the run that made it
+    docs/      datasheets and reports, each naming the run that made it
+    doc/       cases of the plan's later reviews

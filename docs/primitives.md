@@ -1,91 +1,167 @@
-# Layout primitives: characterisation
+# Layout-primitive library
 
-Every figure below names the run that made it. The rows are in
-`signoff/prims.toml`, the bench in `benches/pair_ratio.sp`; the netlist that
-is simulated is Magic's extraction of the drawn cell (signoff's pex), not the
-generated schematic.
+The library draws the matched devices and passives of the mirror, its OTA
+and the gm-C filter on the 3.3 V devices of IHP SG13G2. Each primitive is a
+Tcl proc that draws a cell in Magic from parameters in microns, and a
+second proc that writes the cell's SPICE subcircuit from the same
+parameters. The subcircuit is the schematic that LVS matches the layout
+against. Rule values come from one table, keyed by the rule names of
+*SG13G2 Layout Rules*, with the values of the kit's KLayout DRC deck.
 
-## Interdigitated pair `idm_5x1_ring`
+Runs named in this datasheet are listed in the following table. The
+primitives' own datasheets (*Common-centroid pair and NWell guard ring*,
+*MIM capacitor array cmim_array*, *rppd ladder rppd_ladder*) name their
+design-time runs.
 
-### The cell and the bench
-
-`idm_5x1_ring` is drawn by `interdigitated_mirror {5 1 DABBAD/DBAABD -ring 0.5}`:
-devices A and B, each 8 fingers of 5/1 um `sg13_hv_nmos` (40/1 um), 8 dummy
-fingers, in a 0.5 um p+ ring. The extraction holds the fingers one by one
-(24 devices of w = 5u l = 1u: 8 on DA, 8 on DB, 8 dummies with gate on VSS),
-so the kit's mismatch is drawn for each finger.
-
-`benches/pair_ratio.sp` is a simple mirror at 100 nA:
-
-- S held 0.7 V above VSS, the mirror's working source height
-  (architecture 3.2);
-- an ideal 100 nA source from {vdd} into GA = GB, A's drain joined to them
-  through a 0 V meter (`ia`, so gate current is not counted);
-- DB held at V(DA) by an ideal unity VCVS through a 0 V meter (`ib`);
-- prints `ia`, `ib`, `err_pct = 100 (ib/ia - 1)` (signed), `abs_err_pct`,
-  and the diode's slope: `nut_mv = dVG/d(ln I)` from two more operating
-  points at 100 nA e^(+-0.1), and `n_slope = nut_mv / UT` with UT = kT/q at
-  the run's temperature (a B-source on `temper`).
-
-VGS is 0.655 V and VDS = VGS, far above 4 UT, at tt 27 C.
-
-### Rows
-
-| row | figure | limit | where |
+| run | command | commit | verdict |
 |---|---|---|---|
-| pair_ratio_nominal | pair_ratio.abs_err_pct | max 0.1 % | tt, ss, ff; no mismatch |
-| pair_ratio_mismatch | pair_ratio.err_pct, sigma of 30 samples | max 6.81 % | tt 27 C, seeds 1..30 |
+| CI1 | `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone with `../shared` beside it (2 cores) | e3d7d8d | 280 passed, 0 failed; prims `SIGNOFF PASS`, mirror `SIGNOFF OPEN` |
+| R1 | `signoff run signoff/prims.toml -v` (signoff 1.6c) | f93a4d3 with the bench in the tree | `SIGNOFF PASS` (the pair rows, limit then 6.17 %) |
+| R2 | `signoff sim signoff/prims.toml pair_ratio --corner tt --samples 300` | f93a4d3 with the bench in the tree | design time, not a sign-off |
 
-**pair_ratio_nominal.** The layout is common-centroid and symmetric, and the
-bench holds the drains equal, so the devices alone give no systematic error.
-Any error above 0.1 % is a layout or netlist fault (a finger lost or
-misconnected would give 12.5 %).
+## 1. Primitives
 
-**pair_ratio_mismatch: the limit.** From the kit's mismatch model, section
-"ngspice mismatch parameters" of the SG13G2 hv MOS mismatch library, applied
-as in the `sg13_hv_nmos` subcircuit of the PSP 103.6 "COMMON SG 13 MOS
-MODELS" mismatch library (`delvto = agauss(0, delvto_mm/sqrt(m l w / um2))`,
-`factuo = agauss(1, factuo_mm/sqrt(m l w / um2))`, one draw per device):
+The primitives and the devices they draw are listed in the following
+table.
 
-- sg13g2_hv_nmos: delvto_mm = 0.007 V, factuo_mm = 0.005.
-- A device is 8 independent fingers of 5 um2; their average gives the same
-  as one device of W L = 40 um2: sigma_VT = 0.007/sqrt(40) = 1.107 mV,
-  sigma_beta = 0.005/sqrt(40) = 0.079 %.
-- n at this bias: `n_slope` = 1.2391, `nut_mv` = 32.05 mV at tt 27 C
-  (UT = 25.865 mV), run R2 below. It agrees with the 1.24 of
-  architecture 3.2.
-- Weak inversion: sigma(dI/I) of the pair
-  = sqrt(2) sqrt((sigma_VT/(n UT))^2 + sigma_beta^2)
-  = sqrt(2) sqrt(3.453^2 + 0.079^2) % = **4.885 %** (the prediction).
-- Sampling margin for N = 30: the sigma estimate's relative standard error
-  is about 1/sqrt(2(N - 1)) = 1/sqrt(58) = 13.1 %, so the limit is the
-  prediction times 1 + 3/sqrt(58) = 1.394 (three standard errors): **6.81 %**.
-  A first choice of two standard errors (6.17 %) sat only 1.20 times above
-  the 300-sample sigma of run R2, so a fresh draw of 30 would have failed
-  about one time in 15; three put it 1.32 times above.
-- A pair of a quarter of the area has twice the sigma, 9.77 %, and fails
-  the row; so does any pair whose sigma is 39 % or more above the kit's.
+| primitive | devices | arrangement |
+|---|---|---|
+| `guard_ring` | none (a tie) | closed p+ substrate ring, or n+ ring in NWell (`kind n`) |
+| `interdigitated_mirror` | sg13_hv_nmos | units of two fingers around a shared drain, from a pattern such as `DAABBBBAAD`, dummy units at both row ends |
+| `common_centroid_pair` | sg13_hv_nmos or sg13_hv_pmos | two devices in ABBA/BAAB rows, dummy units on every side |
+| `cmim_array` | cap_cmim | unit capacitors on a grid, a ring of dummy units, an assignment map |
+| `rppd_ladder` | rppd | N units in series with every tap on metal, a dummy unit at each end |
 
-Left out of the prediction, and why: the kit also draws dw and dl of 3 nm
-(one sigma) per finger. In weak inversion I is proportional to W/L, so they
-add 0.021 % and 0.106 % per device (3 nm over 5 um and 1 um, over sqrt(8)
-fingers); with them the prediction is 4.887 %, 0.05 % more.
+Every primitive takes its parameters in um, snaps them to the 5 nm grid and
+refuses a value off the grid, below a rule or out of range before anything
+is drawn. Ports are labelled on metal in the top cell. Dummies never share
+a diffusion with a drain. A hot dummy beside a drain leaks 5 to 13 pA into
+it at 85 C, which is a 5 to 13 % error on a 100 pA output (design review,
+O2).
 
-The slope that sets the pair's error is gm/I at a fixed drain, and the bench
-measures the diode's (drain = gate). *(scratch, not a project run: a 1 mV
-gate offset on B, tt 27 C, gives d ln I_B/dV = 1/(32.26 mV))*, 0.7 % from
-the diode's 32.05 mV, so the diode's slope stands for it.
+## 2. Build
 
-### Figures
+`make layout` draws every cell of `blocks/prims_list.tcl` in Magic with the
+kit's rc file, saves `build/mag/CELL.mag` and writes `build/gds/CELL.gds`,
+and stops on any Magic DRC error. Magic writes rppd bodies without the
+EXTBlock layer (111/0), so `blocks/extblock.py` (KLayout Python) then adds
+EXTBlock over every rppd body of each GDS, as the kit's rppd PCell draws it
+(*rppd ladder rppd_ladder*, section 3). `make netlist` writes
+`build/netlist/CELL.spice` with the primitives' writers. `signoff run
+signoff/prims.toml` reads both.
 
-Run R1: `signoff run signoff/prims.toml -v` (signoff 1.6c, on commit f93a4d3
-with this bench and these rows in the working tree, the limit then at
-6.17 %), ended
-`SIGNOFF PASS prims: 5 passed; not applicable: lef, rebuilt, goals, faults`.
-The clean-clone `.ci/run` at 74a402d gave the same figures against the
-limit of 6.81 % (sigma 5.235 %), and ended `SIGNOFF PASS` too.
-Values from `build/signoff/prims/spec/values.csv` and the runs' logs under
-`build/signoff/prims/spec/pair_ratio/`.
+## 3. Instances
+
+The cells of the library's sign-off are listed in the following table.
+Areas are signoff's `CELL.area_um2` and wiring capacitances its
+`CELL.wiring_fF`, both of run CI1. Every cell is clean in the kit's DRC
+deck and matches its netlist in LVS in CI1.
+
+| cell | primitive | parameters | area (um2) | wiring (fF) |
+|---|---|---|---|---|
+| idm_2x045 | interdigitated_mirror | 2/0.45 um fingers, `DAABBBBAAD` | 205.8 | 35.9 |
+| idm_5x1_ring | interdigitated_mirror | 5/1 um, `DABBAD/DBAABD`, 0.5 um p+ ring | 672.6 | 78.2 |
+| idm_3x2_ring | interdigitated_mirror | 3/2 um, three devices, 0.8 um p+ ring | 1126.2 | 155.1 |
+| ccp_n100_ring | common_centroid_pair | nmos, 4 fingers of 5/5 um a device, 2 rows, 0.5 um p+ ring | 2274.5 | 173.6 |
+| ccp_p100_nring | common_centroid_pair | pmos, as above, 0.5 um n+ NWell ring on VDD | 2323.4 | 173.6 |
+| ccp_n4 | common_centroid_pair | nmos, 4 fingers of 1/1 um a device, 1 row | 408.4 | 46.3 |
+| ccp_p4 | common_centroid_pair | pmos, as above, own NWell | 437.9 | 46.6 |
+| cmim_10p | cmim_array | 8 x 8 units of 10 x 10 um, halves A and B in a checkerboard, 36 dummies | 20804.7 | 1151.2 |
+| cmim_1to3 | cmim_array | 2 x 2 units of 4 x 4 um, A:B = 1:3, 12 dummies | 1209.9 | 100.5 |
+| rpl_64_1x1285 | rppd_ladder | 64 units of 1.0/1.285 um (400 Ohm), the trim ladder | 686.9 | 58.2 |
+| rpl_8_05x1 | rppd_ladder | 8 units of 0.5/1.0 um, the least rppd | 87.4 | 6.5 |
+
+The ring alone (`ring_12x6`) is drawn and Magic-DRC clean in the build but
+is not listed. signoff's lvs refuses a cell whose netlist holds no device,
+and a guard ring is a wire. The p+ ring is signed off inside idm_5x1_ring,
+idm_3x2_ring, ccp_n100_ring and mirror_core, and the n+ NWell ring inside
+ccp_p100_nring.
+
+## 4. Characterisation
+
+The own rows of the library are measured on Magic's extraction of each
+drawn cell, at tt 27 C, ss 85 C (rppd and cap wcs) and ff -40 C (bcs).
+Mismatch rows run at tt 27 C with fixed seeds. Their limits are derived in
+the datasheet of each primitive, and the results of run CI1 are given in
+the following table.
+
+| row | cell | limit | worst in CI1 | where |
+|---|---|---|---|---|
+| pair_ratio_nominal | idm_5x1_ring | at most 0.1 % | 1.79e-08 % | tt |
+| pair_ratio_mismatch | idm_5x1_ring | sigma at most 6.81 % | 5.235 % | tt, 30 samples |
+| pair_offset_nominal_n | ccp_n100_ring | at most 0.1 mV | 4.53e-11 mV | tt |
+| pair_offset_nominal_p | ccp_p100_nring | at most 0.1 mV | 6.91e-07 mV | ff |
+| pair_offset_mismatch_n | ccp_n100_ring | mean -/+ 3 sigma within +-4.08 mV | -3.021 to +2.815 mV | tt, 40 samples |
+| pair_offset_mismatch_p | ccp_p100_nring | mean -/+ 3 sigma within +-2.63 mV | -1.741 to +1.558 mV | tt, 40 samples |
+| cmim_ratio_nominal | cmim_10p | at most 0.1 % | 0.0298 % | ff |
+| cmim_total_tt | cmim_10p | -5 to +5 % | +1.031 % | tt only |
+| ladder_r_tt | rpl_64_1x1285 | at most 5 % | 0.00032 % | tt only |
+| ladder_inl_mismatch | rpl_64_1x1285 | at most 0.5 LSB | 0.150 LSB | tt, 40 samples |
+| ladder_step (stretch) | rpl_64_1x1285 | 0.3 to 0.5 mV | 0.3666 to 0.4341 mV | every corner at -40, 27, 85 C |
+
+## 5. Interdigitated mirror
+
+### 5.1 The cell and the bench
+
+`idm_5x1_ring` is drawn by `interdigitated_mirror {5 1 DABBAD/DBAABD -ring
+0.5}`. It holds devices A and B, each 8 fingers of 5/1 um `sg13_hv_nmos`
+(40/1 um), and 8 dummy fingers, in a 0.5 um p+ ring. The extraction holds
+the fingers one by one (24 devices of w = 5u l = 1u: 8 on DA, 8 on DB, 8
+dummies with the gate on VSS), so the kit's mismatch is drawn for each
+finger.
+
+`benches/pair_ratio.sp` runs the pair as a simple mirror at 100 nA. S is
+held 0.7 V above VSS, the mirror's working source height (architecture,
+section 3.2). An ideal 100 nA source from {vdd} feeds GA = GB, and A's
+drain is joined to them through a 0 V meter (`ia`), so gate current is not
+counted. DB is held at V(DA) by an ideal unity VCVS through a 0 V meter
+(`ib`). The bench prints `ia`, `ib`, `err_pct = 100 (ib/ia - 1)` (signed),
+`abs_err_pct`, and the diode's slope. The slope `nut_mv = dVG/d(ln I)`
+comes from two more operating points at 100 nA e^(+-0.1), and `n_slope =
+nut_mv / UT` with UT = kT/q at the run's temperature. VGS is 0.655 V, and
+VDS = VGS is far above 4 UT, at tt 27 C.
+
+### 5.2 Limits
+
+**pair_ratio_nominal.** The layout is common-centroid and symmetric, and
+the bench holds the drains equal, so the devices alone give no systematic
+error. Any error above 0.1 % is a layout or netlist fault. A finger lost or
+misconnected would give 12.5 %.
+
+**pair_ratio_mismatch.** The kit's mismatch model is the section "ngspice
+mismatch parameters" of the SG13G2 hv MOS mismatch library, applied as in
+the `sg13_hv_nmos` subcircuit of its PSP 103.6 mismatch library
+(`delvto = agauss(0, delvto_mm/sqrt(m l w / um2))`, `factuo = agauss(1,
+factuo_mm/sqrt(m l w / um2))`, one draw a device). For sg13g2_hv_nmos,
+delvto_mm = 0.007 V and factuo_mm = 0.005. A device is 8 independent
+fingers of 5 um2, whose average gives the same as one device of W L =
+40 um2: sigma_VT = 0.007/sqrt(40) = 1.107 mV and sigma_beta =
+0.005/sqrt(40) = 0.079 %. At this bias R2 gives `n_slope` = 1.2391 and
+`nut_mv` = 32.05 mV at tt 27 C (UT = 25.865 mV). In weak inversion
+
+    sigma(dI/I) = sqrt(2) sqrt((sigma_VT/(n UT))^2 + sigma_beta^2)
+                = sqrt(2) sqrt(3.453^2 + 0.079^2) %  = 4.885 %
+
+For N = 30 samples the sigma estimate's relative standard error is about
+1/sqrt(2(N - 1)) = 13.1 %, so the limit is the prediction times 1 +
+3/sqrt(58) = 1.394 (three standard errors), 6.81 %. A first choice of two
+standard errors (6.17 %) sat only 1.20 times above the 300-sample sigma of
+R2, so a fresh draw of 30 would have failed about one time in 15. A pair
+of a quarter of the area has twice the sigma (9.77 %) and fails the row,
+as does any pair whose sigma is 39 % or more above the kit's.
+
+The kit also draws dw and dl of 3 nm (one sigma) a finger. In weak
+inversion I is proportional to W/L, so they add 0.021 % and 0.106 % a
+device, and with them the prediction is 4.887 %, 0.05 % more. The slope
+that sets the pair's error is gm/I at a fixed drain, while the bench
+measures the diode's. *(scratch, not a project run: a 1 mV gate offset on
+B, tt 27 C, gives d ln I_B/dV = 1/(32.26 mV))*, 0.7 % from the diode's
+32.05 mV, so the diode's slope stands for it.
+
+### 5.3 Figures
+
+The nominal figures of CI1 (equal to R1's) are given in the following
+table.
 
 | corner | process, temp | err_pct (%) | n_slope | nut_mv |
 |---|---|---|---|---|
@@ -93,37 +169,39 @@ Values from `build/signoff/prims/spec/values.csv` and the runs' logs under
 | ss | ss, 85 C | -3.98e-09 | 1.2591 | 38.86 |
 | ff | ff, -40 C | +3.38e-09 | 1.2210 | 24.53 |
 
-pair_ratio_nominal: worst |err_pct| 1.79e-08 % against 0.1 %, met. This is
-ngspice's numerical floor: the extraction is symmetric device for device.
+pair_ratio_nominal is met with a worst of 1.79e-08 %, which is ngspice's
+numerical floor: the extraction is symmetric device for device.
+pair_ratio_mismatch at tt 27 C over seeds 1 to 30 gives a sigma of
+5.235 % against 6.81 %, with a mean of -0.066 % and samples from -8.56 %
+to +15.90 % (the largest is 3.0 sigma of the prediction out). R2 gives a
+sigma of 5.158 % over 300 samples (5.079 % in ln(ib/ia)) and a mean of
++0.81 %.
 
-pair_ratio_mismatch, tt 27 C, seeds 1..30: sigma **5.235 %** against
-6.81 %, met; mean -0.066 %, samples from -8.56 % to +15.90 % (the largest is
-3.0 sigma of the prediction out). n_slope over the samples 1.236 to 1.243.
-
-Run R2 (design time, not a sign-off): `signoff sim signoff/prims.toml
-pair_ratio --corner tt --samples 300`: sigma 5.158 % over 300 samples
-(5.079 % in ln(ib/ia)), mean +0.81 %, from -12.67 % to +19.50 %; nominal
-n_slope 1.2391, nut_mv 32.05 (the n used above).
-
-### Hand calculation against the simulation
+The hand figure is compared with the simulations in the following table.
 
 | | sigma of err_pct | ratio to hand |
 |---|---|---|
 | hand, kit's delvto and factuo, n = 1.239 | 4.885 % | 1 |
-| R1, 30 samples (the row) | 5.235 % | 1.07 |
+| CI1, 30 samples (the row) | 5.235 % | 1.07 |
 | R2, 300 samples | 5.158 % | 1.06 |
 
-Within the factor of 2 asked for, and within the sampling error: the
-300-sample figure is 1.4 of its standard errors (4.1 %) above the hand
-figure. Taking R2 as the true sigma, the row's limit is 1.20 times it, so a
-new draw of 30 samples would fail about one time in 15; the seeds are fixed,
-so the row changes only when the extracted netlist (its devices' order) or
-the kit does.
+The 300-sample figure lies 1.4 of its standard errors (4.1 %) above the
+hand figure, within the factor of 2 asked for. The seeds are fixed, so the
+row changes only when the extracted netlist (its devices' order) or the
+kit changes.
 
-### Not checked here
+## 6. Not checked here
 
-- Mismatch only at tt 27 C: the row's samples run at the typical corner.
-  The weak-inversion sigma scales with 1/(n UT), so at -40 C (nUT 24.5 mV)
-  it is about 30 % larger and at 85 C about 18 % smaller; no row holds it.
-- Only the 100 nA bias; `idm_2x045` and `idm_3x2_ring` have no bench yet
-  (signoff notes them as cells that no bench measured).
+- Mismatch runs at tt 27 C only, because signoff draws samples at the
+  typical corner. The weak-inversion sigma scales with 1/(n UT), so it is
+  about 30 % larger at -40 C and 18 % smaller at 85 C. No row holds it
+  there.
+- idm_2x045, idm_3x2_ring, ccp_n4, ccp_p4, cmim_1to3 and rpl_8_05x1 have no
+  bench. signoff notes them as cells that no bench measured. They are
+  signed off for DRC and LVS only.
+- LVS does not prove that a guard ring is closed or tied. The devices'
+  bulk is the substrate or the well either way, and an n ring broken in
+  one place still extracts as one net through its NWell. The ring check of
+  the plan (`r2:check:guard_ring_closed`) is still pending.
+- Gradients are not modelled by the kit, so no row sees a linear gradient
+  across a cell.

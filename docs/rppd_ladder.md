@@ -280,14 +280,16 @@ of row ladder_step (run R1) is given in the following table.
 | ff (bcs) | 27 C | 0.36713 | 11.38 | 11.75 |
 | ff (bcs) | 85 C | 0.36660 | 11.36 | 11.73 |
 
-The largest range is 13.89 mV (ss, -40 C, 32 steps). The planted fault
-"M2 W halved" needs n UT ln 2, which the plan puts at 15.4 to 16.8 mV at
--40 C and 21 to 26 mV at 27 and 85 C. The fault therefore lies at least
-1.5 mV past the range at ss/-40 C (1.9 mV if it needs the 31 upward
-steps), and at least 7 mV past it at 27 and 85 C. In the mismatch samples
-every step is about 1 % larger (section 6.2), which takes about 0.14 mV
-off the margin at ss/-40 C. These margins use the plan's n. They must be
-recomputed with the characterised n of the extracted mirror.
+The planted fault "M2 W halved" halves the gain at code 32, so the trim
+must raise VG2 by n UT ln 2, which takes the upward taps (k above 32). The
+plan puts n UT ln 2 at 15.4 to 16.8 mV at -40 C and 21 to 26 mV at 27 and
+85 C. The widest upward range is 13.46 mV (ss, -40 C, 31 steps), so the
+fault lies at least 1.9 mV past it at -40 C and at least 7 mV past it at
+27 and 85 C. Even the widest downward range, 13.89 mV, stays 1.5 mV short
+of the fault's smallest figure. In the mismatch samples every step is
+about 1 % larger (section 6.2), which takes about 0.14 mV off the margin at
+ss/-40 C. These margins use the plan's n. They must be recomputed with the
+characterised n of the extracted mirror.
 
 The smallest range is 11.36 mV (ff, 85 C, up). It covers the offset budget
 of the plan (worst of 40 samples about 2.4 sigma_tot + LSB/2, about 5 mV
