@@ -2,33 +2,13 @@
 # lib/cmim_array.tcl
 # cap_cmim unit array with dummies and a map
 # ------------------------------------------------------------------------
-#
-# Units of W x L um of MIM on a grid, the active ROWS x COLS of them
-# assigned to capacitors by a map such as "ABAB/BABA" (rows top to bottom,
-# separated by "/"; any capital letter names a capacitor, D an inner
-# dummy). A ring of dummy units surrounds the active grid; a dummy has both
-# plates on the rail net.
-#
-# Each unit is a Metal5 bottom plate MIM.c larger than the MIM, the MIM,
-# and a TopMetal1 top plate over the MIM contact area. Right of every
-# column is a channel with one vertical Metal4 track per net: the top
-# plates' tracks, the rail, then the bottom plates' tracks. The rail
-# shields each bottom track from the top tracks along the whole array, and
-# every bottom tab crosses every top track once, so the coupling that adds
-# to a capacitor is the same for each. A unit reaches its tracks by two
-# tabs into its channel:
-#   bottom plate  a Metal5 tab at the foot of the plate, Via4 to the track;
-#   top plate     a TopMetal1 tab at the head of the plate, TopVia1 onto
-#                 a Metal5 pad, Via4 to the track.
-# Below the array one Metal3 bus per net joins its tracks; each bus carries
-# its port label at the left end.
 
 namespace eval ::sautune {}
 namespace eval ::sautune::cmim {}
 
 # ---- map ----------------------------------------------------------------
 
-# Split a map into ROWS strings of COLS letters; refuse anything else.
+# map rows, top first, checked against ROWS x COLS
 proc ::sautune::cmim::rows {rows cols map} {
     foreach {v what} [list $rows rows $cols columns] {
         if {![string is integer -strict $v] || $v < 1} {
@@ -55,7 +35,7 @@ proc ::sautune::cmim::rows {rows cols map} {
     return $out
 }
 
-# Units of each capacitor: a dict letter -> count, letters sorted, D left out.
+# units of each capacitor, dummies left out
 proc ::sautune::cmim::units {maprows} {
     set count [dict create]
     foreach row $maprows {
@@ -70,8 +50,7 @@ proc ::sautune::cmim::units {maprows} {
     return $out
 }
 
-# Centroid of each capacitor in unit pitches from the centre of the map:
-# a dict letter -> {x y}, y upwards.
+# centroids {x y} in unit pitches, y upwards
 proc ::sautune::cmim::centroid {maprows} {
     set nr [llength $maprows]
     set sx [dict create]
@@ -104,7 +83,7 @@ proc ::sautune::cmim::centroid {maprows} {
     return $out
 }
 
-# Map generators: a checkerboard of A and B, and rows of ABBA/BAAB.
+# checkerboard map
 proc ::sautune::cmim::checker {rows cols} {
     set out {}
     for {set r 0} {$r < $rows} {incr r} {
@@ -117,6 +96,7 @@ proc ::sautune::cmim::checker {rows cols} {
     return [join $out /]
 }
 
+# ABBA rows, every other row swapped
 proc ::sautune::cmim::abba {rows cols} {
     set out {}
     for {set r 0} {$r < $rows} {incr r} {
@@ -129,13 +109,9 @@ proc ::sautune::cmim::abba {rows cols} {
     return [join $out /]
 }
 
-# ---- options and plan -----------------------------------------------------
+# ---- options and plan ---------------------------------------------------
 
-# Options of the drawing proc and the writer, with defaults:
-#   -caps {}     the capacitor letters expected, each with a unit at least;
-#                empty takes the letters of the map
-#   -nets {}     letter -> {t TOPNET b BOTTOMNET}; default T<letter>, B<letter>
-#   -rail VSS    the net of the dummies' plates
+# options and their defaults
 proc ::sautune::cmim::opts {argl} {
     set o [dict create -caps {} -nets {} -rail VSS]
     if {[llength $argl] % 2} {
@@ -153,43 +129,43 @@ proc ::sautune::cmim::opts {argl} {
     return $o
 }
 
-# Geometry constants, each from the rules it must meet.
+# geometry (um)
 proc ::sautune::cmim::geo {} {
     set tm [::sautune::rule TM1.a]
-    # one TopVia1 cut with its Metal5 enclosure
+    # pad for one TopVia1 cut with its Metal5 enclosure
     set pad [::sautune::snap [expr {[::sautune::rule TV1.a] + 2 * [::sautune::rule TV1.c]}]]
-    # inset: the contact area stays 0.2 um inside the MIM, so no TopMetal1
-    # edge falls on the MIM edge (the kit's own generator does the same)
+    # The contact area is inset 0.20 um from the MIM edge so that no
+    # TopMetal1 edge falls on it, as in the kit's own generator.
     return [dict create \
-        plate [::sautune::rule MIM.c] \
-        inset 0.20 \
-        gap [::sautune::rule Mn.f] \
-        pad $pad \
-        top $tm \
-        trackw 0.30 \
-        pitch 0.80 \
-        via 0.26 \
-        drop 0.75 \
-        busw 0.40 \
-        bus0 1.00 \
+        plate    [::sautune::rule MIM.c] \
+        inset    0.20 \
+        gap      [::sautune::rule Mn.f] \
+        pad      $pad \
+        top      $tm \
+        trackw   0.30 \
+        pitch    0.80 \
+        via      0.26 \
+        drop     0.75 \
+        busw     0.40 \
+        bus0     1.00 \
         buspitch 0.80 \
-        pinlen 1.60]
+        pinlen   1.60]
 }
 
-# The least unit sides: the top plate holds a TopMetal1 of TM1.a inside the
-# inset, and the bottom tab sits Mn.f below the top pad.
+# least unit sides
 proc ::sautune::cmim::least {} {
     set G [geo]
     dict with G {}
     set wmin [expr {max([::sautune::rule MIM.a], $top + 2 * $inset)}]
-    # pad spans from (drop + via/2 + enclosure) below the tab centre to
-    # pad/2 above it; the tab centre is inset + top/2 below the MIM's head
+    # The top pad reaches drop + via/2 + 0.05 below the tab centre and
+    # pad/2 above it, and the bottom tab keeps Mn.f from the pad. The tab
+    # centre lies inset + top/2 below the head of the MIM.
     set below [expr {$drop + $via / 2.0 + 0.05}]
     set lmin [expr {max($wmin, $pad + $gap + $below + $inset + $top / 2.0)}]
     return [list [::sautune::snap [expr {ceil($wmin / 0.05) * 0.05}]] [::sautune::snap [expr {ceil($lmin / 0.05) * 0.05}]]]
 }
 
-# The plan shared by the drawing proc and the writer.
+# plan shared by the drawing and the netlist writer
 proc ::sautune::cmim::plan {w l rows cols map o} {
     foreach {v what} [list $w W $l L] {
         if {![string is double -strict $v] || $v <= 0} {
@@ -254,7 +230,8 @@ proc ::sautune::cmim::plan {w l rows cols map o} {
         }
         dict set capnets $k [list $t $b]
     }
-    # ports: each capacitor's top then bottom, the rail last
+
+    # ports, each top then bottom, the rail last
     set ports {}
     dict for {k tb} $capnets {
         foreach n $tb {
@@ -262,7 +239,10 @@ proc ::sautune::cmim::plan {w l rows cols map o} {
         }
     }
     lappend ports $rail
-    # tracks: every top, the rail, every bottom
+
+    # tracks in order: the tops, the rail, the bottoms
+    # The rail track between them shields the bottom tracks from the top
+    # tracks along the whole array.
     set tracks {}
     foreach i {0 1} {
         dict for {k tb} $capnets {
@@ -271,7 +251,8 @@ proc ::sautune::cmim::plan {w l rows cols map o} {
         }
         if {$i == 0} { lappend tracks $rail }
     }
-    # the whole grid with its ring of dummies, top row first
+
+    # grid with its ring of dummies, top row first
     set edge [string repeat D [expr {$cols + 2}]]
     set grid [list $edge]
     foreach row $maprows { lappend grid D${row}D }
@@ -281,15 +262,15 @@ proc ::sautune::cmim::plan {w l rows cols map o} {
         dummies [regexp -all D [join $grid ""]]]
 }
 
-# ---- drawing --------------------------------------------------------------
+# ---- drawing ------------------------------------------------------------
 
-# a square of side S centred on (x,y)
+# square of side S centred on (x,y)
 proc ::sautune::cmim::square {layer x y s} {
     set h [expr {$s / 2.0}]
     ::sautune::rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
-# Draw the array as cell NAME. Returns its ports.
+# array cell, returning its ports
 proc ::sautune::cmim_array {name w l rows cols map args} {
     set o [cmim::opts $args]
     set P [cmim::plan $w $l $rows $cols $map $o]
@@ -303,8 +284,9 @@ proc ::sautune::cmim_array {name w l rows cols map args} {
     set nr [llength $grid]
     set nc [string length [lindex $grid 0]]
 
-    # channel: first track Mn.f plus half a pad off the plate, the next
-    # neighbour's top plate TM1.b off the last top pad
+    # channel right of each column, unit pitch
+    # The first track lies Mn.f plus half a pad off the plate, and the last
+    # top pad keeps TM1.b from the next column's top plate.
     set off0 [expr {$gap + $pad / 2.0}]
     set last [expr {$off0 + ([llength $tracks] - 1) * $pitch}]
     set chan [expr {max($last + $pad / 2.0 + $gap, \
@@ -314,13 +296,15 @@ proc ::sautune::cmim_array {name w l rows cols map args} {
     set px [expr {$w + 2 * $plate + $chan}]
     set py [expr {$l + 2 * $plate + $gap}]
 
-    # track x of net N in the channel of column j
+    # track x, relative to its column
     set tx [dict create]
     set i 0
     foreach n $tracks {
         dict set tx $n [expr {$w + $plate + $off0 + $i * $pitch}]
         incr i
     }
+
+    # bus y below the array
     set ybus [dict create]
     set i 0
     foreach n $tracks {
@@ -342,14 +326,17 @@ proc ::sautune::cmim_array {name w l rows cols map args} {
             } else {
                 lassign [dict get $capnets $k] tnet bnet
             }
+
             # plates
             rect m5 [expr {$x0 - $plate}] [expr {$y0 - $plate}] [expr {$x0 + $w + $plate}] [expr {$y0 + $l + $plate}]
             rect mimcap $x0 $y0 [expr {$x0 + $w}] [expr {$y0 + $l}]
             rect mimcc [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x0 + $w - $inset}] [expr {$y0 + $l - $inset}]
+
             # bottom tab to its track
             set xb [expr {$x0 + [dict get $tx $bnet]}]
             rect m5 [expr {$x0 + $w + $plate}] $y0 [expr {$xb + $pad / 2.0}] [expr {$y0 + $pad}]
             cmim::square via4 $xb [expr {$y0 + $pad / 2.0}] $via
+
             # top tab, TopVia1 onto a pad, Via4 below it
             set xt [expr {$x0 + [dict get $tx $tnet]}]
             set yt [expr {$y0 + $l - $inset - $top / 2.0}]
@@ -387,10 +374,10 @@ proc ::sautune::cmim_array {name w l rows cols map args} {
     return [dict get $P ports]
 }
 
-# ---- netlist --------------------------------------------------------------
+# ---- netlist ------------------------------------------------------------
 
-# The LVS subcircuit from the same plan: one cap_cmim line a capacitor with
-# m = its units, top plate first, and one for the dummies on the rail.
+# LVS subcircuit from the same plan
+# Each capacitor is one cap_cmim line with m its unit count.
 proc ::sautune::cmim_array_spice {name w l rows cols map args} {
     set o [cmim::opts $args]
     set P [cmim::plan $w $l $rows $cols $map $o]

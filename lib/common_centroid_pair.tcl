@@ -2,36 +2,13 @@
 # lib/common_centroid_pair.tcl
 # Two matched hv MOS devices in a 2-D common centroid
 # ------------------------------------------------------------------------
-# Devices A and B (sg13_hv_nmos or sg13_hv_pmos) of equal finger W and L,
-# drawn with the rows of the interdigitated mirror: units of two fingers
-# around a drain, every boundary on the common source S. Each device row
-# holds the same number of A and B units, in the order ABBA ABBA ... and
-# the next row swapped (BAAB ...), so both centroids sit at the centre in x
-# and in y. Every device row ends in a dummy unit on both sides, and a row
-# of dummy units lies below and above the device rows. Dummies have both
-# diffusions on S and the gate on the bulk, which turns them off.
-#
-# Examples of the unit rows, with dummies (D):
-#   4 fingers a device, 1 row    DDDDDD / DABBAD / DDDDDD
-#   4 fingers a device, 2 rows   DDDD / DABD / DBAD / DDDD
-#   8 fingers a device, 2 rows   DDDDDD / DABBAD / DBAABD / DDDDDD
-# A split that cannot put both centroids at the centre (2 fingers a device,
-# or an odd number of units a row in an odd number of rows) is refused.
-#
-# The bulk is the substrate (VSS) for n devices and the NWell (VDD) for p;
-# the guard ring is p+ for n and the n+ NWell ring for p, tied to the bulk.
-# P devices without a ring still get an NWell over the rows.
 
 namespace eval ::sautune {}
 namespace eval ::sautune::ccp {}
 
-# ---- options ----------------------------------------------------------------
+# ---- options ------------------------------------------------------------
 
-# Options of the drawing proc and the netlist writer, with defaults:
-#   -ga GA -da DA -gb GB -db DB   gates and drains of A and B
-#   -s S                          the common source
-#   -b VSS (n) or VDD (p)         the bulk, its ties and the dummy gates
-#   -ring 0                       guard ring width, 0 for none
+# options and their defaults
 proc ::sautune::ccp::opts {mos argl} {
     if {$mos ni {n p}} {
         error "common_centroid_pair: device type '$mos' is neither n (sg13_hv_nmos) nor p (sg13_hv_pmos)"
@@ -60,9 +37,9 @@ proc ::sautune::ccp::opts {mos argl} {
     return $o
 }
 
-# ---- plan -------------------------------------------------------------------
+# ---- plan ---------------------------------------------------------------
 
-# The unit rows of A and B, dummies included, bottom row first.
+# unit rows, dummies included, bottom first
 proc ::sautune::ccp::unit_rows {fingers rows} {
     foreach {v what} [list $fingers "fingers a device" $rows "rows"] {
         if {![string is integer -strict $v] || $v < 1} {
@@ -78,6 +55,8 @@ proc ::sautune::ccp::unit_rows {fingers rows} {
     }
     set k [expr {2 * $units / $rows}]
     set out [list [string repeat D [expr {$k + 2}]]]
+
+    # ABBA ABBA ..., every other row swapped
     for {set r 0} {$r < $rows} {incr r} {
         set row D
         for {set i 0} {$i < $k} {incr i} {
@@ -90,8 +69,7 @@ proc ::sautune::ccp::unit_rows {fingers rows} {
     return $out
 }
 
-# Centroid of each device in finger pitches from the centre (x) and rows
-# from the centre (y), over finger rows FROWS: a dict letter -> {x y}.
+# centroids {x y} in finger pitches and rows from the centre
 proc ::sautune::ccp::centroids {frows} {
     set n [llength $frows]
     set sx [dict create]
@@ -119,8 +97,7 @@ proc ::sautune::ccp::centroids {frows} {
     return $out
 }
 
-# The layout plan shared by the drawing proc and the netlist writer, in the
-# form of the interdigitated mirror's plan.
+# plan in the form of the interdigitated mirror's
 proc ::sautune::ccp::plan {mos w l fingers rows o} {
     set who common_centroid_pair
     ::sautune::idm::check_size $who $w $l
@@ -131,6 +108,8 @@ proc ::sautune::ccp::plan {mos w l fingers rows o} {
         foreach c [split $row ""] { append f $c$c }
         lappend frows $f
     }
+    # The dummy rows are left out of the check, which refuses a row of
+    # dummies only.
     ::sautune::pattern::check [lrange $frows 1 end-1]
     set cen [centroids $frows]
     lassign [dict get $cen A] xa ya
@@ -152,9 +131,9 @@ proc ::sautune::ccp::plan {mos w l fingers rows o} {
         units [join $urows /] centroids $cen]
 }
 
-# ---- drawing and netlist ----------------------------------------------------
+# ---- drawing and netlist ------------------------------------------------
 
-# Draw the pair as cell NAME. Returns its ports.
+# pair cell, returning its ports
 proc ::sautune::common_centroid_pair {name mos w l fingers rows args} {
     set o [ccp::opts $mos $args]
     set P [ccp::plan $mos $w $l $fingers $rows $o]
@@ -164,7 +143,7 @@ proc ::sautune::common_centroid_pair {name mos w l fingers rows args} {
     return [dict get $P ports]
 }
 
-# Its SPICE subcircuit, from the same plan.
+# LVS subcircuit from the same plan
 proc ::sautune::common_centroid_pair_spice {name mos w l fingers rows args} {
     set o [ccp::opts $mos $args]
     set P [ccp::plan $mos $w $l $fingers $rows $o]

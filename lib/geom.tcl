@@ -1,10 +1,13 @@
-# Drawing helpers for the primitive library: every coordinate in microns,
-# snapped to the 5 nm grid before Magic sees it. Needs Magic with the kit's
-# ihp-sg13g2.magicrc loaded (units microns).
+# ------------------------------------------------------------------------
+# lib/geom.tcl
+# Drawing helpers on the 5 nm grid
+# ------------------------------------------------------------------------
 
 namespace eval ::sautune {}
 
-# Paint LAYER over the rectangle (x0,y0)-(x1,y1).
+# paint one rectangle
+# Coordinates go to Magic in microns, so the kit's ihp-sg13g2.magicrc must
+# be loaded.
 proc ::sautune::rect {layer x0 y0 x1 y1} {
     if {$x1 <= $x0 || $y1 <= $y0} {
         error "rect: empty $layer rectangle ($x0 $y0 $x1 $y1)"
@@ -13,8 +16,8 @@ proc ::sautune::rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-# A port: label NAME on LAYER over the rectangle, made a port with index
-# IDX (the order the netlist writer uses) and the given class.
+# port label
+# IDX is the port's place in the order that the netlist writer uses.
 proc ::sautune::pin {name layer x0 y0 x1 y1 idx {class inout}} {
     box values [snap $x0] [snap $y0] [snap $x1] [snap $y1]
     label $name c $layer
@@ -22,11 +25,11 @@ proc ::sautune::pin {name layer x0 y0 x1 y1 idx {class inout}} {
     port class $class
 }
 
-# A square via stack centred on (x,y): via1 (M1 to M2) and/or via2 (M2 to
-# M3), with metal pads that give the directional surrounds (V1.c1, V2.c1).
-# Magic draws a via area and writes one 0.19 um cut into it.
+# via stack centred on (x,y)
+# Magic writes one 0.19 um cut into the drawn via area.
 proc ::sautune::via {kind x y} {
-    # pads 0.40 um square: Metal2 minimum area M2.d (0.144 um2)
+    # The pads are 0.40 um square to give the surrounds V1.c1 and V2.c1 and
+    # the Metal2 minimum area M2.d (0.144 um2).
     set h 0.13
     set p 0.20
     switch -- $kind {
@@ -48,7 +51,8 @@ proc ::sautune::via {kind x y} {
     }
 }
 
-# Start a new cell NAME in the layout window (drops any earlier edit of it).
+# empty cell NAME
+# Any earlier edit of the cell is dropped.
 proc ::sautune::newcell {name} {
     load $name -silent
     select top cell
@@ -58,11 +62,11 @@ proc ::sautune::newcell {name} {
     box values 0 0 0 0
 }
 
-# Save the edited cell as MAGDIR/NAME.mag and write GDSDIR/NAME.gds.
+# save .mag, write .gds
 proc ::sautune::write_cell {name magdir gdsdir} {
     file mkdir $magdir $gdsdir
     select top cell
-    # save from inside MAGDIR so the cell keeps its bare name in the GDS
+    # The cell is saved from inside MAGDIR to keep its bare name in the GDS.
     set here [pwd]
     set gds [file normalize [file join $gdsdir $name.gds]]
     cd $magdir

@@ -2,17 +2,10 @@
 # lib/guard_ring.tcl
 # Closed p+ substrate or n+ NWell guard ring
 # ------------------------------------------------------------------------
-# A ring of diffusion with contacts along its middle and Metal1 over it,
-# around an inner keep-out box of IW x IH um whose lower left corner is the
-# origin. Two kinds:
-#   p  p+ substrate tie (Magic hvpsd) for sg13_hv_nmos, the default
-#   n  n+ NWell tie (Magic hvnsd) for sg13_hv_pmos; the NWell covers the
-#      ring and the inner box and reaches NW.e1 past the ring's outer edge
-# The width is at least Cnt.a + 2 Cnt.c = 0.30 um, so a row of contacts
-# fits; default 0.50. The ring ties the substrate or the well to NET.
 
 namespace eval ::sautune {}
 
+# refuse a bad kind or size
 proc ::sautune::guard_ring_check {iw ih width {kind p}} {
     if {$kind ni {p n}} {
         error "guard_ring: kind '$kind' is neither p (substrate ring) nor n (NWell ring)"
@@ -28,8 +21,9 @@ proc ::sautune::guard_ring_check {iw ih width {kind p}} {
     }
 }
 
-# Draw the ring into the current cell, its inner box at (x0,y0)-(x0+iw,y0+ih).
-# Returns the ring's outer box (the NWell of an n ring reaches further).
+# ring around the inner box (x0,y0)-(x0+iw,y0+ih)
+# The outer box that is returned leaves out the NWell of an n ring, which
+# reaches further.
 proc ::sautune::draw_ring {x0 y0 iw ih width net {label 0} {kind p}} {
     guard_ring_check $iw $ih $width $kind
     lassign [dict get {p {hvpsd hvpsc} n {hvnsd hvnsc}} $kind] diff cont
@@ -37,7 +31,7 @@ proc ::sautune::draw_ring {x0 y0 iw ih width net {label 0} {kind p}} {
     set x1 [expr {$x0 + $iw}]
     set y1 [expr {$y0 + $ih}]
     set c [rule Cnt.c]
-    # four sides of diffusion, Metal1 over each
+    # diffusion and Metal1 sides
     foreach {a b cc d} [list \
             [expr {$x0-$w}] [expr {$y0-$w}] [expr {$x1+$w}] $y0 \
             [expr {$x0-$w}] $y1 [expr {$x1+$w}] [expr {$y1+$w}] \
@@ -46,8 +40,8 @@ proc ::sautune::draw_ring {x0 y0 iw ih width net {label 0} {kind p}} {
         rect $diff $a $b $cc $d
         rect m1 $a $b $cc $d
     }
-    # contact strips inset Cnt.c from the diffusion edge (Magic cuts them
-    # into 0.16 um squares at the Cnt.b pitch)
+    # contact strips inset Cnt.c
+    # Magic cuts each strip into 0.16 um squares at the Cnt.b pitch.
     foreach {a b cc d} [list \
             [expr {$x0-$w+$c}] [expr {$y0-$w+$c}] [expr {$x1+$w-$c}] [expr {$y0-$c}] \
             [expr {$x0-$w+$c}] [expr {$y1+$c}] [expr {$x1+$w-$c}] [expr {$y1+$w-$c}] \
@@ -55,17 +49,19 @@ proc ::sautune::draw_ring {x0 y0 iw ih width net {label 0} {kind p}} {
             [expr {$x1+$c}] [expr {$y0-$w+$c}] [expr {$x1+$w-$c}] [expr {$y1+$w-$c}]] {
         rect $cont $a $b $cc $d
     }
+    # NWell past the ring by NW.e1
     if {$kind eq "n"} {
         set e [expr {$w + [rule NW.e1]}]
         rect nwell [expr {$x0-$e}] [expr {$y0-$e}] [expr {$x1+$e}] [expr {$y1+$e}]
     }
+    # port on the bottom side
     if {$label} {
         pin $net m1 [expr {$x0-$w}] [expr {$y0-$w}] [expr {$x1+$w}] $y0 1
     }
     return [list [expr {$x0-$w}] [expr {$y0-$w}] [expr {$x1+$w}] [expr {$y1+$w}]]
 }
 
-# A cell NAME holding the ring alone; its one port is NET on Metal1.
+# ring cell, one Metal1 port
 proc ::sautune::guard_ring {name iw ih {width 0.50} {net VSS} {kind p}} {
     guard_ring_check $iw $ih $width $kind
     newcell $name
@@ -73,7 +69,7 @@ proc ::sautune::guard_ring {name iw ih {width 0.50} {net VSS} {kind p}} {
     return [list $net]
 }
 
-# Its SPICE subcircuit: a ring is a wire, so the subcircuit holds no device.
+# LVS subcircuit without a device
 proc ::sautune::guard_ring_spice {name iw ih {width 0.50} {net VSS} {kind p}} {
     guard_ring_check $iw $ih $width $kind
     lassign [dict get {p {"p+ ring" "a substrate tie"} n {"n+ NWell ring" "a well tie"}} $kind] what tie

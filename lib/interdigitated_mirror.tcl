@@ -2,36 +2,13 @@
 # lib/interdigitated_mirror.tcl
 # Interdigitated hv MOS devices in two-finger units
 # ------------------------------------------------------------------------
-# Devices of equal finger W and L drawn in units of two fingers around a
-# shared drain (S-g-D-g-S), from a pattern of units such as "DAABBBBAAD"
-# (rows separated by "/"; see pattern.tcl for the rules and the refusals).
-# Every unit boundary and both row ends are the common source S; the dummy
-# units D have both diffusions on S and the gate on the bulk, so no dummy
-# touches a drain (a hot dummy would leak into it). The mirror itself is sg13_hv_nmos;
-# the rows are shared with the common-centroid pair, which also draws
-# sg13_hv_pmos (plan key mos, n or p).
-#
-# A row, bottom to top (y in um from the row's base):
-#   bulk tie strip (contacts, Metal1) on the bulk: p+ (hvpsd) for n devices,
-#     n+ in the NWell (hvnsd) for p; LU.b and LU.a want every device
-#     diffusion within 20 um of a tie, so each row carries its own;
-#   one Metal2 drain track per device of the row;
-#   the diffusion, W tall, fingers of poly L wide at the pitch L + SD;
-#     a contact column in every slot, Metal1 over it; drain slots run down
-#     to their track, source slots up to the source bus;
-#   one poly bar per unit, above the diffusion, with a poly contact;
-#   one Metal2 gate track per device of the row, and one for the dummies;
-#   the Metal1 source bus.
-# Right of the rows, one Metal3 column per net, the port labelled at its top.
-#
-# NETS maps a device letter to its gate and drain nets, {A {g IN d IN} ...};
-# a letter not in the map gets G<letter> and D<letter>. Two ends with the
-# same name share a column, which is how a block makes a diode.
 
 namespace eval ::sautune {}
 namespace eval ::sautune::idm {}
 
-# Finger W and L against the grid and the rules; WHO names the caller.
+# ---- plan ---------------------------------------------------------------
+
+# finger W and L, WHO naming the caller
 proc ::sautune::idm::check_size {who w l} {
     foreach {v what} [list $w "finger W" $l "L"] {
         if {![string is double -strict $v] || $v <= 0} {
@@ -51,8 +28,9 @@ proc ::sautune::idm::check_size {who w l} {
     }
 }
 
-# Device letters of FING with their nets: a list {letter gate drain ...}
-# and the port order (bulk, source, then each gate and drain once).
+# device nets and port order
+# Two ends with the same net name share one column, which is how a block
+# makes a diode (A {g IN d IN}).
 proc ::sautune::idm::nets {who fing nets snet vssnet} {
     set dev {}
     foreach d [dict keys $fing] {
@@ -80,7 +58,7 @@ proc ::sautune::idm::nets {who fing nets snet vssnet} {
     return [list $dev $ports]
 }
 
-# The layout plan shared by the drawing proc and the netlist writer.
+# plan shared by the drawing and the netlist writer
 proc ::sautune::idm::plan {w l pattern nets snet vssnet} {
     check_size interdigitated_mirror $w $l
     set frows [::sautune::pattern::from_units $pattern]
@@ -92,8 +70,9 @@ proc ::sautune::idm::plan {w l pattern nets snet vssnet} {
     return [dict create frows $frows fingers $fing dev $dev ports $ports mos n]
 }
 
-# Magic types of each device kind: channel diffusion, transistor, its
-# contact, and the row tie (the bulk's diffusion and contact)
+# ---- geometry and options -----------------------------------------------
+
+# Magic types of n and p rows
 proc ::sautune::idm::layers {mos} {
     return [dict get {
         n {diff hvndiff fet hvnfet dc hvndc tiediff hvpsd tiecont hvpsc}
@@ -101,32 +80,28 @@ proc ::sautune::idm::layers {mos} {
     } $mos]
 }
 
-# Geometry constants, each from the rules it must meet.
+# geometry (um)
 proc ::sautune::idm::geo {} {
     set c [::sautune::rule Cnt.a]
-    # a slot holds a contact Cnt.f from the gate on both sides
+    # slot width for a contact Cnt.f clear of the gate on both sides
     set sd [::sautune::snap [expr {ceil(($c + 2 * [::sautune::rule Cnt.f]) / 0.05) * 0.05}]]
     return [dict create \
-        sd $sd \
-        tie 0.50 \
-        trk 0.36 \
-        pitch 0.60 \
-        gap 0.40 \
-        dgap 0.50 \
-        endcap [::sautune::rule Gat.c] \
-        bar0 0.20 \
-        bar 0.36 \
-        bus 0.50 \
-        stripe 0.26 \
-        colw 0.40 \
+        sd       $sd \
+        tie      0.50 \
+        trk      0.36 \
+        pitch    0.60 \
+        gap      0.40 \
+        dgap     0.50 \
+        endcap   [::sautune::rule Gat.c] \
+        bar0     0.20 \
+        bar      0.36 \
+        bus      0.50 \
+        stripe   0.26 \
+        colw     0.40 \
         colpitch 1.00]
 }
 
-# Options of the drawing proc and the netlist writer, with defaults:
-#   -nets {}    device letter -> {g GATENET d DRAINNET}
-#   -s S        the common source net
-#   -vss VSS    the substrate, tie and dummy-gate net
-#   -ring 0     width of a closed p+ guard ring around the mirror, 0 for none
+# options and their defaults
 proc ::sautune::idm::opts {argl} {
     set o [dict create -nets {} -s S -vss VSS -ring 0]
     if {[llength $argl] % 2} {
@@ -146,7 +121,9 @@ proc ::sautune::idm::opts {argl} {
     return $o
 }
 
-# Draw the mirror as cell NAME. Returns its ports.
+# ---- drawing ------------------------------------------------------------
+
+# mirror cell, returning its ports
 proc ::sautune::interdigitated_mirror {name w l pattern args} {
     set o [idm::opts $args]
     set P [idm::plan $w $l $pattern [dict get $o -nets] [dict get $o -s] [dict get $o -vss]]
@@ -156,16 +133,14 @@ proc ::sautune::interdigitated_mirror {name w l pattern args} {
     return [dict get $P ports]
 }
 
-# Around the drawn rows of MOS devices (n or p): a guard ring RW wide (none
-# for 0) tied to the first port, a p+ ring for n and an n+ NWell ring for p,
-# and the ports labelled at the columns' tops. P devices without a ring get
-# an NWell of their own over the rows.
+# guard ring or NWell, port labels
 proc ::sautune::idm::frame {info ports rw mos} {
     set kind [dict get {n p p n} $mos]
     set ytop [dict get $info ytop]
     if {$rw > 0} {
-        # the ring 0.5 um clear of every shape; the columns cross its top
-        # side in Metal3 and the bulk column drops onto it
+        # ring on the bulk, 0.5 um clear of every shape
+        # The columns cross its top side in Metal3, and the bulk column
+        # drops onto it through a via stack.
         set m 0.5
         set ih [expr {$ytop + 2 * $m}]
         ::sautune::draw_ring -$m -$m [expr {[dict get $info xr] + 2 * $m}] $ih $rw [lindex $ports 0] 0 $kind
@@ -177,9 +152,11 @@ proc ::sautune::idm::frame {info ports rw mos} {
         }
         ::sautune::via v12 [dict get $info col,[lindex $ports 0]] $yr
     } elseif {$mos eq "p"} {
+        # own NWell over the rows
         set e [expr {max([::sautune::rule NW.c1], [::sautune::rule NW.e1])}]
         ::sautune::rect nwell -$e -$e [expr {[dict get $info xd] + $e}] [expr {[dict get $info ytop] + $e}]
     }
+    # ports at the column tops
     set idx 0
     foreach n $ports {
         incr idx
@@ -188,10 +165,9 @@ proc ::sautune::idm::frame {info ports rw mos} {
     }
 }
 
-# Draw the rows and columns into the current cell with the lower left at
-# (x0,y0). Returns a dict: xr (right edge of the columns), ytop, xd (right
-# edge of the diffusion), col,NET (each column's centre x). A row of
-# dummies only is drawn like any other, with no drain track.
+# rows and Metal3 columns from (x0,y0)
+# The dict returned holds xr (right edge of the columns), ytop, xd (right
+# edge of the diffusion) and col,NET (centre x of each column).
 proc ::sautune::idm::draw {x0 y0 w l P} {
     set G [geo]
     dict with G {}
@@ -200,9 +176,12 @@ proc ::sautune::idm::draw {x0 y0 w l P} {
     set p [expr {$l + $sd}]
     set frows [dict get $P frows]
     set ports [dict get $P ports]
-    # device letter -> {gate drain}
+
+    # gate and drain of each device
     set dn [dict create]
     foreach {d g dr} [dict get $P dev] { dict set dn $d [list $g $dr] }
+
+    # column x of each port, right of the widest row
     set nmax 0
     foreach row $frows {
         set nmax [expr {max($nmax, [string length $row])}]
@@ -215,6 +194,8 @@ proc ::sautune::idm::draw {x0 y0 w l P} {
         dict set col $n [expr {$xcol0 + $colpitch * $i + $colw / 2.0}]
         incr i
     }
+
+    # rows, bottom first
     set half [expr {$stripe / 2.0}]
     set cw [::sautune::rule Cnt.a]
     set cc [::sautune::rule Cnt.c]
@@ -226,12 +207,16 @@ proc ::sautune::idm::draw {x0 y0 w l P} {
             if {$c ne "D" && [lsearch -exact $devs $c] < 0} { lappend devs $c }
         }
         set devs [lsort $devs]
-        # substrate tie
+
+        # bulk tie strip
+        # Every row carries its own tie, because LU.a and LU.b want every
+        # device diffusion within 20 um of one.
         ::sautune::rect $tiediff $x0 $yb $xdiff [expr {$yb + $tie}]
         ::sautune::rect $tiecont [expr {$x0 + $cc}] [expr {$yb + $cc}] [expr {$xdiff - $cc}] [expr {$yb + $tie - $cc}]
         ::sautune::rect m1 $x0 $yb [dict get $col [lindex $ports 0]] [expr {$yb + $tie}]
         ::sautune::via v12 [dict get $col [lindex $ports 0]] [expr {$yb + $tie / 2.0}]
-        # drain tracks
+
+        # Metal2 drain tracks, none in a row of dummies
         set y [expr {$yb + $tie + $gap}]
         set dtrk [dict create]
         foreach d $devs {
@@ -240,6 +225,7 @@ proc ::sautune::idm::draw {x0 y0 w l P} {
         }
         set yd [expr {$y - $pitch + $trk + $dgap}]
         set yt [expr {$yd + $w}]
+
         # diffusion and fingers
         set xe [expr {$x0 + $n * $p + $sd}]
         ::sautune::rect $diff $x0 $yd $xe $yt
@@ -249,7 +235,8 @@ proc ::sautune::idm::draw {x0 y0 w l P} {
             ::sautune::rect poly $xf [expr {$yd - $endcap}] [expr {$xf + $l}] [expr {$ybar + $bar}]
             ::sautune::rect $fet $xf $yd [expr {$xf + $l}] $yt
         }
-        # gate tracks: the dummies' (VSS) first, then one per device
+
+        # Metal2 gate tracks, the dummies' first
         set y [expr {$ybar + $bar + $gap}]
         set gtrk [dict create]
         foreach d [concat D $devs] {
@@ -257,16 +244,20 @@ proc ::sautune::idm::draw {x0 y0 w l P} {
             set y [expr {$y + $pitch}]
         }
         set ybus [expr {$y - $pitch + $trk + $gap}]
+
+        # Metal1 source bus
         ::sautune::rect m1 $x0 $ybus [dict get $col [lindex $ports 1]] [expr {$ybus + $bus}]
         ::sautune::via v12 [dict get $col [lindex $ports 1]] [expr {$ybus + $bus / 2.0}]
-        # slots: contact column and Metal1 stripe
+
+        # slot contacts and Metal1 stripes
         for {set j 0} {$j <= $n} {incr j} {
             set xs [expr {$x0 + $sd / 2.0 + $j * $p}]
             ::sautune::rect $dc [expr {$xs - $cw / 2.0}] [expr {$yd + $cc}] [expr {$xs + $cw / 2.0}] [expr {$yt - $cc}]
             set net [::sautune::pattern::slot_net $row $j]
             if {$j % 2 && $net eq "S"} {
-                # a dummy's middle slot: strapped over the left finger to
-                # the source slot beside it, under the poly bar
+                # A dummy's middle slot is strapped over its left finger to
+                # the source slot, under the poly bar, because its gate
+                # contact lies straight above it.
                 ::sautune::rect m1 [expr {$xs - $p - $half}] [expr {$yt - 0.02 - $stripe}] [expr {$xs + $half}] [expr {$yt - 0.02}]
                 ::sautune::rect m1 [expr {$xs - $half}] [expr {$yd + 0.02}] [expr {$xs + $half}] [expr {$yt - 0.02}]
             } elseif {$net eq "S"} {
@@ -277,13 +268,15 @@ proc ::sautune::idm::draw {x0 y0 w l P} {
                 ::sautune::via v1 $xs $ty
             }
         }
-        # unit poly bars with their contacts, gate stubs up to the tracks
+
+        # poly bars, contacts, gate stubs
         for {set f 0} {$f < $n} {incr f 2} {
             set d [string index $row $f]
             set xa [expr {$x0 + $sd + $f * $p}]
             set xb [expr {$xa + $p + $l}]
             ::sautune::rect poly $xa $ybar $xb [expr {$ybar + $bar}]
-            # the contact over the unit's middle slot
+
+            # contact over the middle slot
             set xg [expr {$xa + $l + $sd / 2.0}]
             set yc [expr {$ybar + $bar / 2.0}]
             ::sautune::rect pc [expr {$xg - $cw / 2.0}] [expr {$yc - $cw / 2.0}] [expr {$xg + $cw / 2.0}] [expr {$yc + $cw / 2.0}]
@@ -291,7 +284,8 @@ proc ::sautune::idm::draw {x0 y0 w l P} {
             ::sautune::rect m1 [expr {$xg - $half}] [expr {$yc - $cw / 2.0}] [expr {$xg + $half}] [expr {$ty + 0.18}]
             ::sautune::via v1 $xg $ty
         }
-        # tracks out to their columns
+
+        # tracks out to the columns
         foreach d $devs {
             lassign [dict get $dn $d] gnet dnet
             foreach {ty net} [list [dict get $dtrk $d] $dnet [dict get $gtrk $d] $gnet] {
@@ -300,12 +294,16 @@ proc ::sautune::idm::draw {x0 y0 w l P} {
                 ::sautune::via v2 $xc $ty
             }
         }
+
+        # dummy gate track to the bulk column
         set ty [dict get $gtrk D]
         set xc [dict get $col [lindex $ports 0]]
         ::sautune::rect m2 [expr {$x0 + $sd / 2.0 - 0.18}] [expr {$ty - $trk / 2.0}] [expr {$xc + 0.18}] [expr {$ty + $trk / 2.0}]
         ::sautune::via v2 $xc $ty
         set yb [expr {$ybus + $bus + $gap}]
     }
+
+    # columns
     set ytop [expr {$yb - $gap + 0.5}]
     foreach n $ports {
         set xc [dict get $col $n]
@@ -316,7 +314,9 @@ proc ::sautune::idm::draw {x0 y0 w l P} {
     return $out
 }
 
-# Its SPICE subcircuit, from the same plan.
+# ---- netlist ------------------------------------------------------------
+
+# LVS subcircuit from the same plan
 proc ::sautune::interdigitated_mirror_spice {name w l pattern args} {
     set o [idm::opts $args]
     set snet [dict get $o -s]
@@ -329,8 +329,8 @@ proc ::sautune::interdigitated_mirror_spice {name w l pattern args} {
     return $out
 }
 
-# The device lines of plan P: one a device with all its fingers (w is the
-# total width, ng the fingers), then the dummies, gates on the bulk.
+# device lines, dummies last
+# Each device is one line, w being the total width of its ng fingers.
 proc ::sautune::idm::devices {P w l snet vssnet} {
     set model [dict get {n sg13_hv_nmos p sg13_hv_pmos} [dict get $P mos]]
     set out ""

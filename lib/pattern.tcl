@@ -1,24 +1,11 @@
-# Finger patterns for the interdigitated mirror (pure Tcl: no Magic needed).
-#
-# A row is a string of fingers, read left to right. The diffusion slots
-# alternate source, drain, source, ... starting with the common source at
-# the left end, so fingers 2k and 2k+1 sit around drain slot 2k+1: a unit of
-# two fingers, S-g-D-g-S. Letter D is a dummy finger (gate on VSS, both
-# diffusions on the common source); any other capital letter names a device.
-#
-# Two ways to write a pattern:
-#   units   "DAABBBBAAD"   each letter is a unit of two fingers (the form of
-#                          the plan); rows separated by "/"
-#   fingers "DDAABBBBAADD" each letter is one finger (the form the design
-#                          review used); rows separated by "/"
-# Both become a list of finger rows. A finger row is refused where a drain
-# slot lies between two different devices, or between a device and a dummy
-# (design review O2: a dummy beside a drain leaks into it at 85 C), or where
-# a row does not begin and end with a dummy unit.
+# ------------------------------------------------------------------------
+# lib/pattern.tcl
+# Finger patterns of the interdigitated rows
+# ------------------------------------------------------------------------
 
 namespace eval ::sautune::pattern {}
 
-# Split a pattern into rows and check the letters; returns a list of strings.
+# rows split at "/", letters checked
 proc ::sautune::pattern::rows {pattern} {
     if {[string trim $pattern] eq ""} {
         error "pattern: empty pattern"
@@ -37,7 +24,7 @@ proc ::sautune::pattern::rows {pattern} {
     return $rows
 }
 
-# Units form -> finger rows (each unit letter doubled), then checked.
+# units form, one letter a unit of two fingers ("DAABBBBAAD")
 proc ::sautune::pattern::from_units {pattern} {
     set out {}
     foreach row [rows $pattern] {
@@ -51,14 +38,16 @@ proc ::sautune::pattern::from_units {pattern} {
     return $out
 }
 
-# Fingers form -> finger rows, checked.
+# fingers form, one letter a finger ("DDAABBBBAADD")
 proc ::sautune::pattern::from_fingers {pattern} {
     set out [rows $pattern]
     check $out
     return $out
 }
 
-# Refuse a finger row that breaks the rules in the header.
+# refuse a bad finger row
+# A drain slot beside a dummy is refused because the dummy's diffusion would
+# leak into that drain at 85 C.
 proc ::sautune::pattern::check {frows} {
     set r 0
     foreach row $frows {
@@ -86,8 +75,7 @@ proc ::sautune::pattern::check {frows} {
     return 1
 }
 
-# The devices of a pattern (letters other than D), sorted, and the number of
-# fingers of each: a dict letter -> fingers.
+# fingers of each device, letters sorted
 proc ::sautune::pattern::fingers {frows} {
     set d [dict create]
     foreach row $frows {
@@ -103,8 +91,9 @@ proc ::sautune::pattern::fingers {frows} {
     return $out
 }
 
-# Net of diffusion slot j (0..n) of a finger row: "S" or the device letter
-# whose drain it is.
+# net of diffusion slot j (0 .. n)
+# Even slots are the common source S. Odd slot j is the drain of fingers
+# j-1 and j, or S again under a dummy.
 proc ::sautune::pattern::slot_net {row j} {
     if {$j % 2 == 0} { return S }
     set c [string index $row $j]
@@ -112,8 +101,7 @@ proc ::sautune::pattern::slot_net {row j} {
     return $c
 }
 
-# Centroid of each device along x, in finger pitches from the row's centre,
-# summed over rows: a dict letter -> offset. Zero for a symmetric pattern.
+# centroid in finger pitches from the row centre
 proc ::sautune::pattern::centroid {frows} {
     set sum [dict create]
     set cnt [dict create]

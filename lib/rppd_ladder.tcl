@@ -3,16 +3,12 @@
 # Series rppd ladder with taps, end dummies and a ring
 # ------------------------------------------------------------------------
 
-# Tap Tk joins unit k-1 to unit k, at the bottom heads for even k and at
-# the top heads for odd k. Each dummy has both heads on the end tap beside
-# it rather than on VSS, so it carries no current and stands at its
-# neighbour's potential, as every inner unit's neighbour does.
-
 namespace eval ::sautune {}
 namespace eval ::sautune::rppd {}
 
 # ---- plan ---------------------------------------------------------------
 
+# sizes checked, taps T0 .. TN
 proc ::sautune::rppd::plan {n w l vssnet} {
     if {![string is integer -strict $n] || $n < 1} {
         error "rppd_ladder: unit count '$n' is not a whole number of 1 or more"
@@ -39,8 +35,7 @@ proc ::sautune::rppd::plan {n w l vssnet} {
     return [dict create n $n w $w l $l taps $taps ports [concat [list $vssnet] $taps]]
 }
 
-# Options of the drawing proc and the netlist writer, with defaults:
-#   -vss VSS    the substrate and ring net
+# options and their defaults
 proc ::sautune::rppd::opts {argl} {
     set o [dict create -vss VSS]
     if {[llength $argl] % 2} {
@@ -60,11 +55,12 @@ proc ::sautune::rppd::opts {argl} {
 
 # ---- geometry -----------------------------------------------------------
 
-# Pitches and offsets in um, each from the rules it must meet.
+# pitches and offsets (um)
 proc ::sautune::rppd::geo {w} {
     set cnt [::sautune::rule Cnt.a]
     set cov [::sautune::rule Cnt.d]
-    # contacts exactly Rppd.c from the SalBlock edge, which is the body end
+    # The contacts sit exactly Rppd.c from the body end (the SalBlock edge)
+    # because the deck checks that distance as a minimum and a maximum.
     set head [expr {[::sautune::rule Rppd.c] + $cnt + $cov}]
     return [dict create \
         head    $head \
@@ -80,15 +76,16 @@ proc ::sautune::rppd::geo {w} {
         out     1.00]
 }
 
-# Slot s holds the left dummy (0), unit s-1 (1 .. N) or the right dummy
-# (N+1). Tap k joins slots k and k+1, on the bottom heads for even k.
+# head side of tap k
+# Slot 0 holds the left dummy, slot s unit s-1 and slot N+1 the right
+# dummy, so tap k joins slots k and k+1.
 proc ::sautune::rppd::tap_side {k} {
     return [expr {$k % 2 ? "top" : "bottom"}]
 }
 
 # ---- drawing ------------------------------------------------------------
 
-# Draw the ladder as cell NAME. Returns its ports.
+# ladder cell, returning its ports
 proc ::sautune::rppd_ladder {name n w l args} {
     set o [rppd::opts $args]
     set vssnet [dict get $o -vss]
@@ -109,7 +106,7 @@ proc ::sautune::rppd_ladder {name n w l args} {
         rect pc [expr {$x0 + $cov}] [expr {$l + $c0}] [expr {$x1 - $cov}] [expr {$l + $c1}]
     }
 
-    # Metal1 bands over the head contacts: the tap straps join two slots
+    # Metal1 bands over the heads, tap straps
     set yb0 [expr {-$c1 - $cov}]
     set yb1 [expr {-$c0 + $cov}]
     set yt0 [expr {$l + $c0 - $cov}]
@@ -129,12 +126,16 @@ proc ::sautune::rppd_ladder {name n w l args} {
         }
     }
 
-    # dummies: the free head down or up to the end tap, outside the body
+    # dummy straps
+    # Each dummy's free head is strapped, outside the body, to the end tap
+    # beside it rather than to VSS. The dummy then carries no current and
+    # stands at its neighbour's potential, as every inner unit's neighbour
+    # does.
     rect m1 -$strip $yb0 0 $yt1
     set xr [expr {($slots - 1) * $pitch + $w}]
     rect m1 $xr $yb0 [expr {$xr + $strip}] $yt1
 
-    # ring around everything, clear of the EXTBlock that the build adds
+    # p+ ring, clear of the EXTBlock that the build adds
     set rx0 [expr {-$strip - $clear}]
     set ry0 [expr {-$head - $clear}]
     set rx1 [expr {$xr + $strip + $clear}]
@@ -143,7 +144,7 @@ proc ::sautune::rppd_ladder {name n w l args} {
     set ybot [expr {$ry0 - $ring - $out}]
     set ytop [expr {$ry1 + $ring + $out}]
 
-    # tap stubs: via1 in the gap between the two slots, Metal2 out
+    # tap vias between the slots, Metal2 stubs out
     set idx 1
     set yv [expr {($c0 + $c1) / 2.0}]
     set half [expr {$stub / 2.0}]
@@ -159,6 +160,8 @@ proc ::sautune::rppd_ladder {name n w l args} {
             pin T$k m2 [expr {$xc - $half}] [expr {$ytop - 0.8}] [expr {$xc + $half}] $ytop [incr idx]
         }
     }
+
+    # VSS port on the ring's left side
     set ym [expr {$l / 2.0}]
     pin $vssnet m1 [expr {$rx0 - $ring}] [expr {$ym - 0.2}] $rx0 [expr {$ym + 0.2}] 1
     return [dict get $P ports]
@@ -166,8 +169,7 @@ proc ::sautune::rppd_ladder {name n w l args} {
 
 # ---- netlist ------------------------------------------------------------
 
-# Its SPICE subcircuit, from the same plan: one rppd a unit, each dummy
-# with both ends on its end tap, the substrate on VSS.
+# LVS subcircuit from the same plan
 proc ::sautune::rppd_ladder_spice {name n w l args} {
     set o [rppd::opts $args]
     set vssnet [dict get $o -vss]
