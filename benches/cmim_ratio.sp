@@ -3,29 +3,16 @@
 * benches/cmim_ratio.sp
 * Ratio and total of the two halves of cmim_10p
 * ------------------------------------------------------------------------
-*
-* Both top plates (TA, TB) are joined and held at ground through the 0 V
-* meter Vm; each bottom plate has its own source. The AC run drives BA
-* with 1 V while BB sits at AC ground, then the other way round, so the
-* meter carries only the current that crosses from the driven bottom
-* plate to the top plates:
-*   contained      the cap_cmim devices and the extracted wiring coupling
-*                  from the driven bottom net to TA and TB;
-*   not contained  the bottom net's capacitance to substrate, to the rail
-*                  and to the other bottom net (those currents return
-*                  through the sources, not the meter), and the top nets'
-*                  capacitance to anything (they sit at 0 V).
-* A transient ramp of 1 V/us on each bottom plate in turn gives the same
-* capacitances a second way, C = I / (dV/dt).
-* c_kit_pf is the total that the kit's documented area and perimeter
-* capacitances give for the drawn units (SG13G2 Process Specification,
-* section 2.12 MIM Capacitor: CMIMA 1.5 fF/um2, CMIMP 40 aF/um).
 
-* bottom plates: AC for the first method, one ramp each for the second
+* ---- circuit ------------------------------------------------------------
+* bottom plates, AC drive and one ramp each
 Va ba 0 dc 0 ac 1 pwl(0 0 1u 0 3u 2)
 Vb bb 0 dc 0 ac 0 pwl(0 0 5u 0 7u 2)
 
 * top plates joined, to ground through the meter
+* The meter sees only the current from the driven bottom plate to the top
+* plates, because the bottom nets' other capacitances return through the
+* sources and the top nets sit at 0 V.
 Vm t 0 0
 
 *    TA BA TB BB VSS
@@ -34,17 +21,20 @@ Xdut t  ba t  bb 0   cmim_10p
 .control
 set num_threads=1
 
-* units of cmim_10p and the kit's figures (F/um2, F/um)
+* units of cmim_10p, CMIMA and CMIMP (F/um2, F/um)
+* The figures are the typical values of SG13G2 Process Specification,
+* section 2.12 MIM Capacitor.
 let units = 64
-let wu = 10
-let lu = 10
+let wu    = 10
+let lu    = 10
 let carea = 1.5e-15
 let cperi = 40e-18
 let ckit = 1e12 * units * (wu * lu * carea + 2 * (wu + lu) * cperi)
 set ckit = $&ckit
 
-* AC at 100 kHz: A driven, then B; each run is a plot of its own
-* (ac1, ac2), read back by name to keep every digit
+* ---- AC at 100 kHz, A driven, then B ------------------------------------
+* Each run is a plot of its own (ac1, ac2), and values are read back by
+* plot name to keep every digit.
 let twopif = 2 * pi * 100e3
 set twopif = $&twopif
 ac lin 1 100k 100k
@@ -66,7 +56,7 @@ let total_dev_pct = 100 * (c_total_pf / c_kit_pf - 1)
 print c_a_pf c_b_pf c_total_pf ratio_err_pct abs_ratio_err_pct
 print c_kit_pf total_dev_pct loss_a loss_b
 
-* transient: ramps of 2 V in 2 us (1 V/us), the current averaged mid-ramp
+* ---- ramps of 1 V/us, current averaged mid-ramp -------------------------
 tran 10n 8u
 meas tran ia avg i(vm) from=1.5u to=2.5u
 meas tran ib avg i(vm) from=5.5u to=6.5u

@@ -3,26 +3,24 @@
 * benches/ladder.sp
 * Unit step, resistance and INL of the 64-unit rppd ladder
 * ------------------------------------------------------------------------
-*
-* T0 is held at vend through a 0 V meter and an ideal I_L enters T64, so
-* tap k sits near vend + k * step. The expected unit is the kit's sheet
-* rsh_rppd (from its resistor corner library) over l/(w + 0.012 um), the
-* width offset of the rppd subcircuit and its r3_cmc model, plus two heads
-* of rzspec/w. INL is taken against the line through T0 and T64, in units
-* of the mean step.
 
 .param il=1u
 .param vend=1.2
 .param uw=1.0
 .param ul=1.285
 .param rzspec=35
+
+* expected unit, body and two heads
+* rsh_rppd comes from the kit's resistor corner library. The 0.012 um is
+* the width offset of the rppd subcircuit and its r3_cmc model together.
 .param rkit={rsh_rppd * ul / (uw + 0.012) + 2 * rzspec / uw}
 
-* supplies: I_L comes from vdd, VSS is ground
-Vdd vdd 0 {vdd}
-Vend vendx 0 {vend}
-Vmeter vendx t0 0
-Il vdd t64 {il}
+* ---- circuit ------------------------------------------------------------
+* T0 held at vend through a meter, I_L from vdd into T64
+Vdd    vdd   0   {vdd}
+Vend   vendx 0   {vend}
+Vmeter vendx t0  0
+Il     vdd   t64 {il}
 
 Xdut 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
 + t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32
@@ -32,12 +30,12 @@ Xdut 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
 
 * the parameters as voltages, so that .control can read them
 Brkit rkitv 0 V = {rkit}
-Bil ilv 0 V = {il}
+Bil   ilv   0 V = {il}
 
 .control
 op
 
-* ---- end to end ------------------------------------------------------------
+* ---- end to end ---------------------------------------------------------
 let n = 64
 let ilad = -i(vmeter)
 let span = v(t64) - v(t0)
@@ -52,18 +50,18 @@ let r_err_pct = r_end_err_pct
 if step_err_pct > r_end_err_pct
   let r_err_pct = step_err_pct
 end
-* An open ladder, or a tap shorted to VSS, sends I_L elsewhere and leaves
-* a garbage op (gmin holds the open node), so nothing is printed then.
+
+* No figure is printed when I_L misses the ladder, because an open ladder
+* or a tap shorted to VSS leaves a garbage op (gmin holds the open node).
 if abs(ilad / v(ilv) - 1) > 1e-6
   echo "ladder: I_L does not flow from T64 to T0 through the ladder; no figures"
 else
   print ilad r_end_ohm r_unit_ohm r_kit_ohm step_mv step_kit_mv
   print r_end_err_pct step_err_pct r_err_pct
 
-  * ---- INL ----------------------------------------------------------------
-  * against the end-point line over every tap (T0 and T64 are zero by
-  * construction), and the signed INL of the middle tap; each tap voltage
-  * is printed as vtK for the hand check
+  * ---- INL --------------------------------------------------------------
+  * worst INL against the end-point line, signed INL of the middle tap
+  * Every tap voltage is printed as vtK for the hand check.
   let lsb = span / n
   let inl_lsb = 0
   let inl_tap = 0

@@ -3,56 +3,52 @@
 * benches/pair_offset.sp
 * Input offset of ccp_n100_ring and ccp_p100_nring
 * ------------------------------------------------------------------------
-* Each pair runs on an ideal 2 nA tail, the OTA's planned first-stage tail,
-* which keeps both devices deep in weak inversion. The drains are held by
-* ideal sources through 0 V meters. A nulling loop drives B's gate so that
-* I_A - I_B + dI = 0 around A's fixed gate; with dI = 0 the input offset is
-* vos = V(GB) - V(GA) at equal currents, from one operating point. Two more
-* points at dI = +-2 % of I_tail/2 give each device's gm (the pair's
-* differential gm at a virtual-ground source), so gm/I and n = 1/(UT gm/I).
-* signoff supplies the models, .temp, the mismatch seed and {vdd}; the
-* defaults below only let the deck be run by hand.
 
+* signoff supplies the models, .temp, the mismatch seed and vdd. The vdd
+* below is a default for runs by hand.
 .param vdd=3.3
 .param itail=2n
+
+* The nulling loop's swing is limited to +-vlim. Without the limit the p
+* pair settled in a second operating point, with B's gate 18 V up and its
+* gate current standing in for I_B.
 .param kloop=1e12
 .param vlim=0.5
 
-* ---- supplies and bias -------------------------------------------------------
-Vdd vdd 0 {vdd}
+* ---- supplies and bias --------------------------------------------------
+Vdd  vdd 0 {vdd}
 Vgan gan 0 1.2
-Vdn vdn 0 2.2
+Vdn  vdn 0 2.2
 Vgap gap 0 {vdd - 1.2}
-Vdp vdp 0 1.1
+Vdp  vdp 0 1.1
 
 * injected imbalance dI in amperes, as a voltage (0 for the offset)
 Vdi di 0 0
 
-* The loop's swing is held to +-vlim: without the limit the p pair found a
-* second operating point, B's gate 18 V up and its gate current standing in
-* for I_B.
-
-* ---- n pair -------------------------------------------------------------------
-Itn sn 0 {itail}
+* ---- n pair -------------------------------------------------------------
+* ideal tail, drain meters, nulling loop on B's gate
+Itn  sn  0   {itail}
 Vman vdn dan 0
 Vmbn vdn dbn 0
 Bnull_n gbn gan V = {vlim} * tanh({kloop} / {vlim} * (i(Vman) - i(Vmbn) + v(di)))
 *       VSS S  GA  DA  GB  DB
 Xn      0   sn gan dan gbn dbn ccp_n100_ring
 
-* ---- p pair -------------------------------------------------------------------
-* a p device conducts more as its gate falls, so the loop's sign is turned
-Itp vdd sp {itail}
+* ---- p pair -------------------------------------------------------------
+* The loop's sign is turned because a p device conducts more as its gate
+* falls.
+Itp  vdd sp  {itail}
 Vmap dap vdp 0
 Vmbp dbp vdp 0
 Bnull_p gbp gap V = -{vlim} * tanh({kloop} / {vlim} * (i(Vmap) - i(Vmbp) + v(di)))
 *       VDD S  GA  DA  GB  DB
 Xp      vdd sp gap dap gbp dbp ccp_p100_nring
 
-* the circuit temperature as a voltage (kelvin), for UT = kT/q
+* circuit temperature in kelvin, for UT = kT/q
 Btk tk 0 V = temper + 273.15
 
 .control
+* ---- offset at dI = 0 ---------------------------------------------------
 op
 let vos_n_mv = 1000 * (v(gbn) - v(gan))
 let vos_p_mv = 1000 * (v(gbp) - v(gap))
@@ -67,8 +63,10 @@ let vs_p = v(sp)
 print vos_n_mv vos_p_mv abs_vos_n_mv abs_vos_p_mv
 print ia_n ib_n ia_p ib_p vs_n vs_p
 
-* gm from dI = +-2 % of the device current; each op makes a new plot, so
-* the numbers carried across are shell variables
+* ---- gm/I and slope factor ----------------------------------------------
+* gm from dI = +-2 % of the device current
+* Each op makes a new plot, so the values carried across are kept in shell
+* variables.
 let ut = 8.617333262e-5 * v(tk)
 set ut = $&ut
 let di = 0.02 * @itn[dc] / 2
