@@ -3,25 +3,20 @@
 # blocks/extblock.py
 # Adds EXTBlock over the poly resistors of Magic GDS files
 # ------------------------------------------------------------------------
-"""Usage: extblock.py FILE.gds ...
-
-Magic writes rppd (and rhigh) bodies without EXTBlock (111/0), and the
-kit's decks see no resistor there. Each file is rewritten in place with
-EXTBlock drawn as the kit's rppd PCell draws it. A file without such a
-body is left untouched.
-"""
+"""Usage: extblock.py FILE.gds ..."""
 import re
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
-GATPOLY = (5, 0)
-PSD = (14, 0)
+# GDS layers (layer, datatype)
+GATPOLY  = (5, 0)
+PSD      = (14, 0)
 SALBLOCK = (28, 0)
-POLYRES = (128, 0)
+POLYRES  = (128, 0)
 EXTBLOCK = (111, 0)
-ACTIV = (1, 0)
+ACTIV    = (1, 0)
 
 RULES = Path(__file__).resolve().parent.parent / "lib" / "rules.tcl"
 
@@ -58,6 +53,8 @@ def flat(layout, cell, layer):
     return region.merged()
 
 
+# Magic writes rppd and rhigh bodies without EXTBlock, and the kit's decks
+# see no resistor there. It is drawn here as the kit's rppd PCell draws it.
 def added(layout, cell, values):
     """The EXTBlock that CELL lacks, in database units (empty if none)."""
     dbu = layout.dbu

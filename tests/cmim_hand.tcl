@@ -3,24 +3,11 @@
 # tests/cmim_hand.tcl
 # cmim_ratio figures against a hand calculation
 # ------------------------------------------------------------------------
-#
-# Runs the cmim_ratio bench at tt through signoff and recomputes its
-# figures from the netlist that was simulated (Magic's extraction of
-# cmim_10p): each half is the sum of its cap_cmim units at the kit's
-# 1.5 fF/um2 and 40 aF/um, plus the extracted coupling from its bottom
-# net to the two top nets. Checks, each tight enough to catch a factor of
-# 2, 2 pi or a swapped half:
-#   c_a_pf, c_b_pf within 1e-4 of the hand values;
-#   ratio_err_pct as 100 (c_a/c_b - 1) from the printed halves, and
-#     within 0.002 % (signed) of the hand ratio;
-#   c_kit_pf as the units of the cell list's plan times the unit value,
-#     total_dev_pct from it;
-#   the ramp figures within 1e-4 of the AC ones.
-# Run from the project's root. Prints "PASS cmim_hand" (exit 0) or
-# "FAIL cmim_hand: reason" (exit 1).
 
-set name cmim_hand
-set out  build/signoff/cmim_hand
+set name  cmim_hand
+set out   build/signoff/cmim_hand
+
+# kit's CMIMA and CMIMP in pF/um2 and pF/um
 set carea 1.5e-3
 set cperi 40e-6
 
@@ -31,6 +18,7 @@ proc fail {why} {
 
 # ---- plan of cmim_10p ---------------------------------------------------
 
+# run from the project's root
 set root [pwd]
 if {[catch {
     source [file join $root lib load.tcl]
@@ -48,7 +36,7 @@ dict for {k n} [dict get $P units] { incr nunits $n }
 set unit_pf [expr {$w * $l * $carea + 2 * ($w + $l) * $cperi}]
 set kit_pf [expr {$nunits * $unit_pf}]
 
-# ---- the run --------------------------------------------------------------
+# ---- the run ------------------------------------------------------------
 
 set cmd [list signoff sim signoff/prims.toml cmim_ratio --corner tt --out $out]
 if {[catch {exec {*}$cmd 2>@1} sum opts]} {
@@ -72,7 +60,10 @@ foreach n {c_a_pf c_b_pf c_total_pf ratio_err_pct abs_ratio_err_pct c_kit_pf tot
     set val($n) $v
 }
 
-# ---- hand values from the simulated netlist --------------------------------
+# ---- hand values from the simulated netlist -----------------------------
+
+# Each half is the sum of its cap_cmim units plus the extracted coupling
+# from its bottom net to the two top nets.
 
 set fh [open [file join $dir cells.spice]]
 set text [string map {"\n+" " "} [read $fh]]
@@ -109,7 +100,9 @@ if {[get $dev "TA BA"] == 0 || [get $dev "TB BB"] == 0} {
     fail "the simulated netlist holds no unit of A or of B"
 }
 
-# ---- checks ---------------------------------------------------------------
+# ---- checks -------------------------------------------------------------
+
+# Each bound is tight enough to catch a factor of 2, of 2 pi or a swapped half.
 
 foreach h {a b} {
     set v $val(c_${h}_pf)

@@ -3,17 +3,9 @@
 # tests/ladder_hand.tcl
 # Ladder bench figures against a hand calculation
 # ------------------------------------------------------------------------
-# Runs the ladder bench through signoff on the extracted rpl_64_1x1285 at
-# tt (nominal, the 40 mismatch samples, -40/27/85 C) and checks:
-#   1. the unit at 27 C against rsh l/(w + 0.012 um) + 2 rzspec/w, 1e-4;
-#   2. every sample's worst |INL| and its tap, recomputed from vt0 .. vt64;
-#   3. the sigma of the middle tap's INL against 4 sigma_unit from the
-#      kit's mismatch parameters, within 0.6 to 1.5 (a factor of 2 fails);
-#   4. the step at -40 and 85 C against tc1, tc2 of the body and tc1rc of
-#      the heads, 1e-3.
-# Prints "PASS ladder_hand" (exit 0) or "FAIL ladder_hand: reason" (exit 1).
 
 set name ladder_hand
+# run from the project's root
 set out  build/signoff/ladder_hand
 
 proc fail {why} {
@@ -32,8 +24,8 @@ set body   [expr {$rsh * $l / ($w + $dw)}]
 set heads  [expr {2 * $rz / $w}]
 set runit  [expr {$body + $heads}]
 
-# mismatch as the r3_cmc model draws it (drawn sizes, w with the
-# subcircuit's 0.006 um): rsh 1.5 % um, w and l 0.01 um^1.5
+# mismatch as the r3_cmc model draws it
+# The model sees the drawn sizes, w with the subcircuit's 0.006 um added.
 set wm     [expr {$w + 0.006}]
 set s_rsh  [expr {0.015 / sqrt($l * $wm)}]
 set s_w    [expr {0.01 / sqrt($l) / ($w + $dw)}]
@@ -71,7 +63,7 @@ proc figures {dir} {
     return $got
 }
 
-# ---- 1. the unit at 27 C ------------------------------------------------
+# ---- unit at 27 C -------------------------------------------------------
 
 set g [figures tt]
 foreach {key want} [list r_kit_ohm $runit r_unit_ohm $runit step_mv [expr {$runit * 1e-3}]] {
@@ -80,7 +72,7 @@ foreach {key want} [list r_kit_ohm $runit r_unit_ohm $runit step_mv [expr {$runi
     }
 }
 
-# ---- 2. INL of every sample, from the tap voltages ----------------------
+# ---- INL of every sample, from the tap voltages -------------------------
 
 set mids {}
 set worst_all 0
@@ -109,7 +101,7 @@ for {set s 1} {$s <= 40} {incr s} {
     set worst_all [expr {max($worst_all, $worst)}]
 }
 
-# ---- 3. sigma of the middle tap -----------------------------------------
+# ---- sigma of the middle tap --------------------------------------------
 
 set mean 0.0
 foreach m $mids { set mean [expr {$mean + $m / 40.0}] }
@@ -117,15 +109,17 @@ set var 0.0
 foreach m $mids { set var [expr {$var + ($m - $mean)**2 / 39.0}] }
 set sigma [expr {sqrt($var)}]
 set ratio [expr {$sigma / $s_mid}]
+# The bounds 0.6 and 1.5 let a factor of 2 fail.
 if {!($ratio > 0.6 && $ratio < 1.5)} {
     fail [format "sigma of INL(T32) = %.4g LSB, by hand %.4g LSB (ratio %.3f, limits 0.6 to 1.5)" $sigma $s_mid $ratio]
 }
 
-# ---- 4. temperature -----------------------------------------------------
+# ---- temperature --------------------------------------------------------
 
 foreach t {-40 85} {
     set g [figures tt_temp_$t]
     set dt [expr {$t - 27.0}]
+    # body tc1 and tc2, head tc1rc
     set want [expr {($body * (1 + 170e-6 * $dt + 0.4e-6 * $dt**2) + $heads * (1 - 950e-6 * $dt)) * 1e-3}]
     if {!(abs([dict get $g step_mv] / $want - 1) < 1e-3)} {
         fail [format "step at %s C = %.8g mV, by hand %.8g mV" $t [dict get $g step_mv] $want]

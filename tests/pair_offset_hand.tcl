@@ -3,15 +3,9 @@
 # tests/pair_offset_hand.tcl
 # Second simulations behind the pair_offset figures
 # ------------------------------------------------------------------------
-# Runs the bench at tt without mismatch, then ngspice on the same extracted
-# netlist twice more: once with a known offset in series with B's gate in
-# each pair (+5 mV, then -5 mV), which vos must return with its sign, and
-# once with each A at a fixed source, where gm/I is read from a +-1 mV gate
-# step and must agree with the bench's gm/I and n.
-# Run from the project's root. Prints "PASS pair_offset_hand" (exit 0) or
-# "FAIL pair_offset_hand: why" (exit 1).
 
 set name pair_offset_hand
+# run from the project's root
 set out  [file normalize build/signoff/pair_offset_hand]
 
 proc fail {why} {
@@ -19,7 +13,7 @@ proc fail {why} {
     exit 1
 }
 
-# ---- the bench through signoff ----------------------------------------------
+# ---- the bench through signoff, no mismatch -----------------------------
 
 set cmd [list signoff sim signoff/prims.toml pair_offset --corner tt --samples 0 --out $out]
 if {[catch {exec {*}$cmd 2>@1} sum opts]} {
@@ -81,7 +75,7 @@ proc ngspice {deck text} {
     return $log
 }
 
-# ---- UT, n and nUT against the bench's own gm/I ----------------------------
+# ---- UT, n and nUT against the bench's own gm/I -------------------------
 
 set ut [expr {8.617333262e-5 * 300.15}]
 foreach s {n p} {
@@ -96,7 +90,7 @@ foreach s {n p} {
     if {$n < 1.0 || $n > 2.0} { fail "n_slope_$s = $n is no weak-inversion slope factor" }
 }
 
-# ---- a planted offset on B's gate, both signs -------------------------------
+# ---- a planted offset on B's gate, both signs ---------------------------
 
 set deck [slurp [file join $run run.sp]]
 foreach {s x} {n {^Xn\s+\S+\s+\S+\s+\S+\s+\S+\s+(gbn)\s} p {^Xp\s+\S+\s+\S+\s+\S+\s+\S+\s+(gbp)\s}} {
@@ -122,12 +116,15 @@ foreach plant {5 -5} {
     }
 }
 
-# ---- gm/I of A at a fixed source --------------------------------------------
+# ---- gm/I of A at a fixed source ----------------------------------------
 
+# title, models and settings of the bench's run deck
 set header [lindex [split $deck \n] 0]\n
 foreach ln [split $deck \n] {
     if {[regexp {^\.(lib|include|option|temp|param vdd)} $ln]} { append header $ln\n }
 }
+
+# a +-1 mV step on each A's gate, its source held at the bench's V(S)
 set vsn [dict get $bench vs_n]
 set vsp [dict get $bench vs_p]
 set fixed "$header

@@ -16,8 +16,17 @@ import klayout.db as db
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "blocks"))
 import extblock  # noqa: E402
 
-LAYERS = {"activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "psd": (14, 0),
-          "salblock": (28, 0), "heatres": (52, 0), "extblock": (111, 0), "polyres": (128, 0)}
+LAYERS = {
+    "activ":    (1, 0),
+    "gatpoly":  (5, 0),
+    "cont":     (6, 0),
+    "metal1":   (8, 0),
+    "psd":      (14, 0),
+    "salblock": (28, 0),
+    "heatres":  (52, 0),
+    "extblock": (111, 0),
+    "polyres":  (128, 0),
+}
 
 
 # ---- cases --------------------------------------------------------------
@@ -55,18 +64,22 @@ def make(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
 
+    # one body
     layout, top = new("one")
     rppd(top, layout, 0)
     write(layout, folder / "one.gds")
 
-    # EXTBlock beside a body reaches 0.2 um (the SalBlock), so a poly gap g
-    # leaves an EXTBlock gap of g - 0.4 um: 0.30 must close, 0.32 may stay
+    # two bodies, EXTBlock gaps of 0.30 and 0.32 um
+    # Beside a body EXTBlock reaches 0.2 um (the SalBlock), so a poly gap g
+    # leaves an EXTBlock gap of g - 0.4 um. The 0.30 um gap must close, and
+    # the 0.32 um gap may stay.
     for name, gap in (("gap030", 0.70), ("gap032", 0.72)):
         layout, top = new(name)
         rppd(top, layout, 0)
         rppd(top, layout, 1.0 + gap)
         write(layout, folder / f"{name}.gds")
 
+    # no resistor
     layout, top = new("nores")
     box(top, layout, "metal1", 0, 0, 2, 0.3)
     box(top, layout, "gatpoly", 0, 1, 2, 1.2)
@@ -79,7 +92,7 @@ def make(folder):
     box(top, layout, "activ", -0.5, -1.8, 1.5, -1.2)
     write(layout, folder / "intoactiv.gds")
 
-    # PolyRes without SalBlock (an rsil as drawn): left alone
+    # PolyRes without SalBlock, as an rsil, left alone
     layout, top = new("rsil")
     rppd(top, layout, 0, salblock=False)
     write(layout, folder / "rsil.gds")
@@ -92,6 +105,7 @@ def make(folder):
     top.insert(db.DCellInstArray(child.cell_index(), db.DTrans(5.0, 0)))
     write(layout, folder / "parent.gds")
 
+    # garbled and empty files
     (folder / "garbled.gds").write_bytes(b"this is not a GDS stream\n" * 8)
     (folder / "empty.gds").write_bytes(b"")
 
