@@ -101,7 +101,42 @@ the following table.
 
 ## 5. Interdigitated mirror
 
-### 5.1 The cell and the bench
+### 5.1 Drawing
+
+`interdigitated_mirror NAME W L PATTERN ?options?` draws devices of equal
+finger W and L from a pattern of units. A pattern is written either in
+units, one letter a unit of two fingers around a shared drain
+(`DAABBBBAAD`), or in fingers, one letter a finger (`DDAABBBBAADD`), with
+rows separated by "/". D is a dummy, and any other capital letter names a
+device. Every unit boundary and both row ends are the common source S. A
+row must begin and end with a dummy unit, and a drain slot between two
+different devices, or between a device and a dummy, is refused.
+
+Each row is built from the bottom up as listed below.
+
+1. A bulk tie strip with contacts and Metal1, p+ for n devices and n+ in
+   the NWell for p devices. Every row carries its own, so every device
+   diffusion lies within LU.b (20 um) of a tie.
+2. One Metal2 drain track a device.
+3. The diffusion, with fingers at the pitch L + SD and a contact column
+   with Metal1 in every slot. Drain slots run down to their track and
+   source slots up to the source bus.
+4. One poly bar and one poly contact a unit.
+5. One Metal2 gate track a device, and one for the dummies.
+6. The Metal1 source bus.
+
+Right of the rows, one Metal3 column a net carries the port label at its
+top. Two device ends given the same net share a column, which is how a
+block makes a diode. The options are listed in the following table.
+
+| option | default | meaning |
+|---|---|---|
+| -nets | {} | device letter to `{g GATENET d DRAINNET}`; a letter not listed gets G<letter> and D<letter> |
+| -s | S | common source |
+| -vss | VSS | substrate, ties and dummy gates |
+| -ring | 0 | width of a closed p+ guard ring, 0 for none |
+
+### 5.2 The pair cell and its bench
 
 `idm_5x1_ring` is drawn by `interdigitated_mirror {5 1 DABBAD/DBAABD -ring
 0.5}`. It holds devices A and B, each 8 fingers of 5/1 um `sg13_hv_nmos`
@@ -121,7 +156,7 @@ comes from two more operating points at 100 nA e^(+-0.1), and `n_slope =
 nut_mv / UT` with UT = kT/q at the run's temperature. VGS is 0.655 V, and
 VDS = VGS is far above 4 UT, at tt 27 C.
 
-### 5.2 Limits
+### 5.3 Limits
 
 **pair_ratio_nominal.** The layout is common-centroid and symmetric, and
 the bench holds the drains equal, so the devices alone give no systematic
@@ -158,7 +193,7 @@ measures the diode's. *(scratch, not a project run: a 1 mV gate offset on
 B, tt 27 C, gives d ln I_B/dV = 1/(32.26 mV))*, 0.7 % from the diode's
 32.05 mV, so the diode's slope stands for it.
 
-### 5.3 Figures
+### 5.4 Figures
 
 The nominal figures of CI1 (equal to R1's) are given in the following
 table.
