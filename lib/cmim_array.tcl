@@ -50,37 +50,9 @@ proc ::sautune::cmim::units {maprows} {
     return $out
 }
 
-# centroids {x y} in unit pitches, y upwards
+# centroids {x y} in unit pitches; a map lists its top row first
 proc ::sautune::cmim::centroid {maprows} {
-    set nr [llength $maprows]
-    set sx [dict create]
-    set sy [dict create]
-    set n [dict create]
-    set r 0
-    foreach row $maprows {
-        set nc [string length $row]
-        set y [expr {($nr - 1) / 2.0 - $r}]
-        for {set c 0} {$c < $nc} {incr c} {
-            set k [string index $row $c]
-            if {$k eq "D"} continue
-            set x [expr {$c - ($nc - 1) / 2.0}]
-            dict incr n $k
-            foreach {d v} [list sx $x sy $y] {
-                if {[dict exists [set $d] $k]} {
-                    dict set $d $k [expr {[dict get [set $d] $k] + $v}]
-                } else {
-                    dict set $d $k $v
-                }
-            }
-        }
-        incr r
-    }
-    set out [dict create]
-    foreach k [lsort [dict keys $n]] {
-        set m [dict get $n $k]
-        dict set out $k [list [expr {[dict get $sx $k] / $m}] [expr {[dict get $sy $k] / $m}]]
-    }
-    return $out
+    return [::sautune::pattern::centroids [lreverse $maprows]]
 }
 
 # checkerboard map
@@ -113,19 +85,8 @@ proc ::sautune::cmim::abba {rows cols} {
 
 # options and their defaults
 proc ::sautune::cmim::opts {argl} {
-    set o [dict create -caps {} -nets {} -rail VSS]
-    if {[llength $argl] % 2} {
-        error "cmim_array: options come in pairs, got '$argl'"
-    }
-    foreach {k v} $argl {
-        if {![dict exists $o $k]} {
-            error "cmim_array: unknown option '$k' (-caps -nets -rail)"
-        }
-        dict set o $k $v
-    }
-    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} [dict get $o -rail]]} {
-        error "cmim_array: rail net '[dict get $o -rail]' is not a net name"
-    }
+    set o [::sautune::options cmim_array {-caps {} -nets {} -rail VSS} $argl]
+    ::sautune::check_net cmim_array "rail net" [dict get $o -rail]
     return $o
 }
 

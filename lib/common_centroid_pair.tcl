@@ -13,27 +13,12 @@ proc ::sautune::ccp::opts {mos argl} {
     if {$mos ni {n p}} {
         error "common_centroid_pair: device type '$mos' is neither n (sg13_hv_nmos) nor p (sg13_hv_pmos)"
     }
-    set o [dict create -ga GA -da DA -gb GB -db DB -s S \
-        -b [dict get {n VSS p VDD} $mos] -ring 0]
-    if {[llength $argl] % 2} {
-        error "common_centroid_pair: options come in pairs, got '$argl'"
-    }
-    foreach {k v} $argl {
-        if {![dict exists $o $k]} {
-            error "common_centroid_pair: unknown option '$k' ([join [dict keys $o]])"
-        }
-        dict set o $k $v
-    }
+    set o [::sautune::options common_centroid_pair [dict create \
+        -ga GA -da DA -gb GB -db DB -s S -b [dict get {n VSS p VDD} $mos] -ring 0] $argl]
     foreach k {-ga -da -gb -db -s -b} {
-        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} [dict get $o $k]]} {
-            error "common_centroid_pair: $k '[dict get $o $k]' is not a net name"
-        }
+        ::sautune::check_net common_centroid_pair $k [dict get $o $k]
     }
-    set rw [dict get $o -ring]
-    if {![string is double -strict $rw] || $rw < 0} {
-        error "common_centroid_pair: -ring '$rw' is not 0 (no ring) or a ring width in um"
-    }
-    if {$rw > 0} { ::sautune::guard_ring_check 1 1 $rw }
+    ::sautune::check_ring common_centroid_pair [dict get $o -ring]
     return $o
 }
 
@@ -69,34 +54,6 @@ proc ::sautune::ccp::unit_rows {fingers rows} {
     return $out
 }
 
-# centroids {x y} in finger pitches and rows from the centre
-proc ::sautune::ccp::centroids {frows} {
-    set n [llength $frows]
-    set sx [dict create]
-    set sy [dict create]
-    set cnt [dict create]
-    set r 0
-    foreach row $frows {
-        set len [string length $row]
-        for {set i 0} {$i < $len} {incr i} {
-            set c [string index $row $i]
-            if {$c eq "D"} continue
-            dict incr cnt $c
-            foreach {var v} [list sx [expr {$i - ($len - 1) / 2.0}] sy [expr {$r - ($n - 1) / 2.0}]] {
-                if {![dict exists [set $var] $c]} { dict set $var $c 0.0 }
-                dict set $var $c [expr {[dict get [set $var] $c] + $v}]
-            }
-        }
-        incr r
-    }
-    set out [dict create]
-    foreach c [lsort [dict keys $cnt]] {
-        set m [dict get $cnt $c]
-        dict set out $c [list [expr {[dict get $sx $c] / $m}] [expr {[dict get $sy $c] / $m}]]
-    }
-    return $out
-}
-
 # plan in the form of the interdigitated mirror's
 proc ::sautune::ccp::plan {mos w l fingers rows o} {
     set who common_centroid_pair
@@ -111,7 +68,7 @@ proc ::sautune::ccp::plan {mos w l fingers rows o} {
     # The dummy rows are left out of the check, which refuses a row of
     # dummies only.
     ::sautune::pattern::check [lrange $frows 1 end-1]
-    set cen [centroids $frows]
+    set cen [::sautune::pattern::centroids $frows]
     lassign [dict get $cen A] xa ya
     lassign [dict get $cen B] xb yb
     if {abs($xa - $xb) > 1e-9 || abs($ya - $yb) > 1e-9} {

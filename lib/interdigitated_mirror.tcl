@@ -103,21 +103,8 @@ proc ::sautune::idm::geo {} {
 
 # options and their defaults
 proc ::sautune::idm::opts {argl} {
-    set o [dict create -nets {} -s S -vss VSS -ring 0]
-    if {[llength $argl] % 2} {
-        error "interdigitated_mirror: options come in pairs, got '$argl'"
-    }
-    foreach {k v} $argl {
-        if {![dict exists $o $k]} {
-            error "interdigitated_mirror: unknown option '$k' (-nets -s -vss -ring)"
-        }
-        dict set o $k $v
-    }
-    set rw [dict get $o -ring]
-    if {![string is double -strict $rw] || $rw < 0} {
-        error "interdigitated_mirror: -ring '$rw' is not 0 (no ring) or a ring width in um"
-    }
-    if {$rw > 0} { ::sautune::guard_ring_check 1 1 $rw }
+    set o [::sautune::options interdigitated_mirror {-nets {} -s S -vss VSS -ring 0} $argl]
+    ::sautune::check_ring interdigitated_mirror [dict get $o -ring]
     return $o
 }
 

@@ -101,27 +101,44 @@ proc ::sautune::pattern::slot_net {row j} {
     return $c
 }
 
-# centroid in finger pitches from the row centre
-proc ::sautune::pattern::centroid {frows} {
+# centroids {x y} of each letter but D, in pitches from the centre, rows
+# listed bottom first
+proc ::sautune::pattern::centroids {rows} {
+    set n [llength $rows]
     set sum [dict create]
     set cnt [dict create]
-    foreach row $frows {
-        set n [string length $row]
-        for {set i 0} {$i < $n} {incr i} {
+    set r 0
+    foreach row $rows {
+        set len [string length $row]
+        set y [expr {$r - ($n - 1) / 2.0}]
+        for {set i 0} {$i < $len} {incr i} {
             set c [string index $row $i]
             if {$c eq "D"} continue
-            dict incr cnt $c
-            set x [expr {$i - ($n - 1) / 2.0}]
+            set x [expr {$i - ($len - 1) / 2.0}]
             if {[dict exists $sum $c]} {
-                dict set sum $c [expr {[dict get $sum $c] + $x}]
+                lassign [dict get $sum $c] sx sy
+                dict set sum $c [list [expr {$sx + $x}] [expr {$sy + $y}]]
             } else {
-                dict set sum $c $x
+                dict set sum $c [list $x $y]
             }
+            dict incr cnt $c
         }
+        incr r
     }
     set out [dict create]
-    foreach k [lsort [dict keys $sum]] {
-        dict set out $k [expr {[dict get $sum $k] / [dict get $cnt $k]}]
+    foreach c [lsort [dict keys $sum]] {
+        lassign [dict get $sum $c] sx sy
+        set m [dict get $cnt $c]
+        dict set out $c [list [expr {$sx / $m}] [expr {$sy / $m}]]
+    }
+    return $out
+}
+
+# centroid in x alone, in finger pitches from the row centre
+proc ::sautune::pattern::centroid {frows} {
+    set out [dict create]
+    dict for {c xy} [centroids $frows] {
+        dict set out $c [lindex $xy 0]
     }
     return $out
 }

@@ -37,19 +37,8 @@ proc ::sautune::rppd::plan {n w l vssnet} {
 
 # options and their defaults
 proc ::sautune::rppd::opts {argl} {
-    set o [dict create -vss VSS]
-    if {[llength $argl] % 2} {
-        error "rppd_ladder: options come in pairs, got '$argl'"
-    }
-    foreach {k v} $argl {
-        if {![dict exists $o $k]} {
-            error "rppd_ladder: unknown option '$k' (-vss)"
-        }
-        dict set o $k $v
-    }
-    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} [dict get $o -vss]]} {
-        error "rppd_ladder: -vss '[dict get $o -vss]' is not a net name"
-    }
+    set o [::sautune::options rppd_ladder {-vss VSS} $argl]
+    ::sautune::check_net rppd_ladder -vss [dict get $o -vss]
     return $o
 }
 

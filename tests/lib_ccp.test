@@ -86,19 +86,19 @@ proc frows {urows} {
 
 # the measure itself, on rows that are no common centroid, in both orders
 test ccp-cen-1 {centroids of DABD: A left of centre, B right, same row} -body {
-    ::sautune::ccp::centroids [frows DABD]
+    ::sautune::pattern::centroids [frows DABD]
 } -result {A {-1.0 0.0} B {1.0 0.0}}
 
 test ccp-cen-2 {centroids of DBAD: the same, mirrored} -body {
-    ::sautune::ccp::centroids [frows DBAD]
+    ::sautune::pattern::centroids [frows DBAD]
 } -result {A {1.0 0.0} B {-1.0 0.0}}
 
 test ccp-cen-3 {centroids of DAAD/DBBD and DBBD/DAAD: apart in y, both orders} -body {
-    list [::sautune::ccp::centroids [frows DAAD/DBBD]] [::sautune::ccp::centroids [frows DBBD/DAAD]]
+    list [::sautune::pattern::centroids [frows DAAD/DBBD]] [::sautune::pattern::centroids [frows DBBD/DAAD]]
 } -result {{A {0.0 -0.5} B {0.0 0.5}} {A {0.0 0.5} B {0.0 -0.5}}}
 
 test ccp-cen-4 {dummy rows do not move a centroid} -body {
-    ::sautune::ccp::centroids [frows DDDD/DABD/DBAD/DDDD]
+    ::sautune::pattern::centroids [frows DDDD/DABD/DBAD/DDDD]
 } -result {A {0.0 0.0} B {0.0 0.0}}
 
 # accepted: 4/1 4/2, 8/1 8/2 8/4, 12/1 12/2 12/3, 16/1 16/2 16/4 (units a

@@ -1,0 +1,34 @@
+# ------------------------------------------------------------------------
+# lib/options.tcl
+# Option lists, net names and ring widths of primitives
+# ------------------------------------------------------------------------
+namespace eval ::sautune {}
+
+# ARGL over DEFAULTS; WHO names the primitive in errors
+proc ::sautune::options {who defaults argl} {
+    if {[llength $argl] % 2} {
+        error "$who: options come in pairs, got '$argl'"
+    }
+    set o $defaults
+    foreach {k v} $argl {
+        if {![dict exists $defaults $k]} {
+            error "$who: unknown option '$k' ([join [dict keys $defaults]])"
+        }
+        dict set o $k $v
+    }
+    return $o
+}
+
+proc ::sautune::check_net {who what net} {
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $net]} {
+        error "$who: $what '$net' is not a net name"
+    }
+}
+
+# 0 for no ring, else a width that holds a row of contacts
+proc ::sautune::check_ring {who width} {
+    if {![string is double -strict $width] || $width < 0} {
+        error "$who: -ring '$width' is not 0 (no ring) or a ring width in um"
+    }
+    if {$width > 0} { guard_ring_check 1 1 $width }
+}
