@@ -15,13 +15,18 @@ proc fail {why} {
 
 # ---- the kit's numbers for the unit -------------------------------------
 
-set w      1.0
-set l      1.285
 set rsh    260.0
 set rz     35.0
 set dw     0.012
-set body   [expr {$rsh * $l / ($w + $dw)}]
-set heads  [expr {2 * $rz / $w}]
+
+# body and heads of a W x L unit at 27 C
+proc unit {w l} {
+    list [expr {$::rsh * $l / ($w + $::dw)}] [expr {2 * $::rz / $w}]
+}
+
+set w      1.0
+set l      1.285
+lassign [unit $w $l] body heads
 set runit  [expr {$body + $heads}]
 
 # mismatch as the r3_cmc model draws it
@@ -45,7 +50,7 @@ if {[catch {exec {*}$cmd 2>@1} sum opts]} {
 }
 
 # name = value lines of one run's log, each printed once
-proc figures {dir} {
+proc figures {dir {n 64}} {
     set path [file join $::out spec ladder $dir run.log]
     if {![file exists $path]} { fail "no log $path" }
     set f [open $path]
@@ -57,9 +62,10 @@ proc figures {dir} {
         if {![string is double -strict $value]} { fail "$key = $value in $path is no number" }
         dict set got $key $value
     }
-    foreach key {r_unit_ohm r_kit_ohm step_mv inl_lsb inl_tap inl_mid_lsb vt0 vt64} {
+    foreach key [list n_units r_unit_ohm r_kit_ohm step_mv inl_lsb inl_tap inl_mid_lsb vt0 vt$n] {
         if {![dict exists $got $key]} { fail "no $key in $path" }
     }
+    if {[dict get $got n_units] != $n} { fail "$path is a run of [dict get $got n_units] units, not $n" }
     return $got
 }
 
@@ -114,18 +120,46 @@ if {!($ratio > 0.6 && $ratio < 1.5)} {
     fail [format "sigma of INL(T32) = %.4g LSB, by hand %.4g LSB (ratio %.3f, limits 0.6 to 1.5)" $sigma $s_mid $ratio]
 }
 
-# ---- temperature --------------------------------------------------------
+# ---- temperature ----------------------------------------------------------
+
+# step at T C in mV for I_L = 1 uA: body tc1 and tc2, head tc1rc
+proc step_at {body heads t} {
+    set dt [expr {$t - 27.0}]
+    expr {($body * (1 + 170e-6 * $dt + 0.4e-6 * $dt**2) + $heads * (1 - 950e-6 * $dt)) * 1e-3}
+}
 
 foreach t {-40 85} {
     set g [figures tt_temp_$t]
-    set dt [expr {$t - 27.0}]
-    # body tc1 and tc2, head tc1rc
-    set want [expr {($body * (1 + 170e-6 * $dt + 0.4e-6 * $dt**2) + $heads * (1 - 950e-6 * $dt)) * 1e-3}]
+    set want [step_at $body $heads $t]
     if {!(abs([dict get $g step_mv] / $want - 1) < 1e-3)} {
         fail [format "step at %s C = %.8g mV, by hand %.8g mV" $t [dict get $g step_mv] $want]
     }
 }
 
+# ---- rpl_8_05x1 ---------------------------------------------------------
+
+# units of 0.5/1.0 um, run with units = 8
+lassign [unit 0.5 1.0] body8 heads8
+set runit8 [expr {$body8 + $heads8}]
+set g [figures tt_units_8 8]
+foreach {key want} [list r_kit_ohm $runit8 r_unit_ohm $runit8 step_mv [expr {$runit8 * 1e-3}]] {
+    if {!(abs([dict get $g $key] / $want - 1) < 1e-4)} {
+        fail [format "rpl_8_05x1: %s = %.8g, by hand %.8g" $key [dict get $g $key] $want]
+    }
+}
+set span8 [expr {[dict get $g vt8] - [dict get $g vt0]}]
+if {!(abs($span8 / (8e-6 * $runit8) - 1) < 1e-4)} {
+    fail [format "rpl_8_05x1: vt8 - vt0 = %.8g V, by hand %.8g V" $span8 [expr {8e-6 * $runit8}]]
+}
+foreach t {-40 27 85} {
+    set g [figures tt_temp_${t}_units_8 8]
+    set want [step_at $body8 $heads8 $t]
+    if {!(abs([dict get $g step_mv] / $want - 1) < 1e-3)} {
+        fail [format "rpl_8_05x1: step at %s C = %.8g mV, by hand %.8g mV" $t [dict get $g step_mv] $want]
+    }
+}
+
+puts [format "ladder_hand: rpl_8_05x1 unit %.6g Ohm by hand" $runit8]
 puts [format "ladder_hand: unit %.6g Ohm by hand; sigma_unit %.4f %%, INL(T32) sigma %.4g LSB (hand %.4g, ratio %.3f); worst |INL| %.4g LSB" \
           $runit [expr {100 * $s_unit}] $sigma $s_mid $ratio $worst_all]
 puts "PASS $name"

@@ -4,8 +4,9 @@
 # ------------------------------------------------------------------------
 source [file join [file dirname [file normalize [info script]]] tcl_setup.tcl]
 
-# The bench runs in ngspice on a stand-in rpl_64_1x1285 of ideal
-# resistors whose values are known, so each figure can be worked out here.
+# The bench runs in ngspice on stand-in ladders (rpl_64_1x1285 and
+# rpl_8_05x1) of ideal resistors whose values are known, so each figure
+# can be worked out here.
 set dir [file join /tmp sautune-ladder-test-[pid]]
 file delete -force $dir
 file mkdir $dir
@@ -20,23 +21,40 @@ close $f
 # the title line goes; the stand-in's deck brings its own
 set bench [join [lrange [split $bench \n] 1 end] \n]
 
-# unit of the stand-ins: rsh 260, 1/1.285 um, heads of 35 Ohm um
-set rkit [expr {260.0 * 1.285 / 1.012 + 70.0}]
+# units of the stand-ins: rsh 260, 1/1.285 um and 0.5/1.0 um, heads of 35 Ohm um
+set rkit  [expr {260.0 * 1.285 / 1.012 + 70.0}]
+set rkit8 [expr {260.0 * 1.0 / 0.512 + 140.0}]
 
 # ---- helpers ----------------------------------------------------------------
 
-# run the bench on a ladder of resistors RS (T0 -> T64, 64 values);
-# HOLES drops those units. Returns a dict of the printed figures.
-proc run_bench {name rs {holes {}}} {
+# a subcircuit CELL of resistors RS from T0 to TN, less the units HOLES
+proc stand_in {cell rs {holes {}}} {
+    set n [llength $rs]
     set taps {}
-    for {set k 0} {$k <= 64} {incr k} { lappend taps T$k }
-    set deck "* $name\n.param rsh_rppd=260\n.param vdd=3.3\n"
-    append deck ".subckt rpl_64_1x1285 VSS [join $taps]\n"
-    for {set i 0} {$i < 64} {incr i} {
+    for {set k 0} {$k <= $n} {incr k} { lappend taps T$k }
+    set text ".subckt $cell VSS [join $taps]\n"
+    for {set i 0} {$i < $n} {incr i} {
         if {$i in $holes} continue
-        append deck "R$i T$i T[expr {$i + 1}] [lindex $rs $i]\n"
+        append text "R$i T$i T[expr {$i + 1}] [lindex $rs $i]\n"
     }
-    append deck ".ends\n$::bench"
+    return "$text.ends\n"
+}
+
+# run the bench on a ladder of resistors RS (T0 -> TN, N values) as
+# CELL; HOLES drops those units, UNITS is the bench's parameter. Returns
+# a dict of the printed figures.
+# ngspice wants a subcircuit for every instance, also one that a false
+# .if branch drops, so the other ladder gets a stand-in of 1 kOhm units
+# unless OTHER is 0.
+proc run_bench {name rs {holes {}} {cell rpl_64_1x1285} {units 64} {other 1}} {
+    set deck "* $name\n.param rsh_rppd=260\n.param vdd=3.3\n"
+    append deck [stand_in $cell $rs $holes]
+    if {$other} {
+        set n [expr {$cell eq "rpl_8_05x1" ? 64 : 8}]
+        append deck [stand_in [expr {$n == 8 ? "rpl_8_05x1" : "rpl_64_1x1285"}] [lrepeat $n 1000]]
+    }
+    if {[string first "\n.param units=64\n" $::bench] < 0} { error "no '.param units=64' line in the bench" }
+    append deck [string map [list "\n.param units=64\n" "\n.param units=$units\n"] $::bench]
     set path [file join $::dir $name.sp]
     set f [open $path w]
     puts $f $deck
@@ -138,6 +156,57 @@ test bench-taps-1 {vtK are the tap voltages: vt0 = 1.2 V, vt64 = 1.2 V + 64 step
     list [near [dict get $g vt0] 1.2] [near [dict get $g vt64] [expr {1.2 + 64 * $rkit * 1e-6}]] \
          [near [dict get $g vt32] [expr {1.2 + 32 * $rkit * 1e-6}]]
 } -result {1 1 1}
+
+# ---- the 8-unit ladder --------------------------------------------------
+
+# 8 units of R, with UNIT i set to VALUE for each pair in ARGS
+proc ladder8 {r args} {
+    set rs [lrepeat 8 $r]
+    foreach {i v} $args { lset rs $i $v }
+    return $rs
+}
+
+test bench8-r-1 {units = 8, equal units of R_kit for 0.5/1.0 um: figures as worked out} -body {
+    set g [run_bench eight [ladder8 $rkit8] {} rpl_8_05x1 8]
+    list [expr {int([dict get $g n_units])}] [near [dict get $g r_unit_ohm] $rkit8] [near [dict get $g r_kit_ohm] $rkit8] \
+         [near [dict get $g step_mv] [expr {$rkit8 * 1e-3}]] \
+         [near [dict get $g r_end_ohm] [expr {8 * $rkit8}]] \
+         [near [dict get $g vt8] [expr {1.2 + 8 * $rkit8 * 1e-6}]] \
+         [expr {[dict get $g r_err_pct] < 1e-6}]
+} -result {8 1 1 1 1 1 1}
+
+foreach {name factor want} {
+    high-past   1.051  5.1
+    high-inside 1.049  4.9
+    low-past    0.949  5.1
+    low-inside  0.951  4.9
+} {
+    test bench8-r-$name "units = 8, units of R_kit x $factor: r_err_pct = $want" -body {
+        set g [run_bench r8_$factor [ladder8 [expr {$rkit8 * $factor}]] {} rpl_8_05x1 8]
+        list [near [dict get $g r_err_pct] $want 1e-4] [near [dict get $g r_end_err_pct] $want 1e-4]
+    } -result {1 1}
+}
+
+test bench8-mid-1 {units = 8: inl_mid_lsb is the signed INL of T4} -body {
+    # unit 1 high by 10 %: T4 lies above the line by 0.1 (1 - 4/8) / (1 + 0.1/8)
+    set g [run_bench mid8 [ladder8 $rkit8 1 [expr {$rkit8 * 1.1}]] {} rpl_8_05x1 8]
+    near [dict get $g inl_mid_lsb] [expr {0.1 * 0.5 / (1 + 0.1 / 8)}] 1e-5
+} -result 1
+
+test bench8-broken-1 {units = 8 with one unit open: no figure is printed} -body {
+    set g [run_bench open8 [ladder8 $rkit8] {5} rpl_8_05x1 8]
+    list [dict exists $g r_err_pct] [dict exists $g step_mv]
+} -result {0 0}
+
+test bench8-broken-2 {units = 8 with only the 64-unit cell defined: ngspice fails, no figure} -body {
+    set g [run_bench wrongcell [ladder $rkit] {} rpl_64_1x1285 8 0]
+    list [dict exists $g r_err_pct] [dict exists $g step_mv]
+} -result {0 0}
+
+test bench8-broken-3 {units = 16, a count with no ladder: no figure} -body {
+    set g [run_bench sixteen [ladder8 $rkit8] {} rpl_8_05x1 16]
+    list [dict exists $g r_err_pct] [dict exists $g step_mv] [dict exists $g n_units]
+} -result {0 0 0}
 
 # ---- broken input ---------------------------------------------------------
 
