@@ -45,19 +45,18 @@ set ckit3 = $&ckit3
 
 * ---- AC at 100 kHz, A driven, then B ------------------------------------
 * Each run is a plot of its own (ac1, ac2), and values are read back by
-* plot name to keep every digit.
-let twopif = 2 * pi * 100e3
-set twopif = $&twopif
+* plot name to keep every digit. 2 pi f is written out in each line for
+* the same reason, because a shell variable holds only six digits.
 ac lin 1 100k 100k
-let c_a = imag(i(vm)) / $twopif
+let c_a = imag(i(vm)) / (2 * pi * 100e3)
 let loss_a = abs(real(i(vm)) / imag(i(vm)))
-let c_a3 = imag(i(vm3)) / $twopif
+let c_a3 = imag(i(vm3)) / (2 * pi * 100e3)
 alter @va[acmag] = 0
 alter @vb[acmag] = 1
 ac lin 1 100k 100k
-let c_b = imag(i(vm)) / $twopif
+let c_b = imag(i(vm)) / (2 * pi * 100e3)
 let loss_b = abs(real(i(vm)) / imag(i(vm)))
-let c_b3 = imag(i(vm3)) / $twopif
+let c_b3 = imag(i(vm3)) / (2 * pi * 100e3)
 let loss_a = ac1.loss_a
 let c_a_pf = 1e12 * ac1.c_a
 let c_b_pf = 1e12 * c_b
