@@ -45,7 +45,7 @@ Bnull_p gbp gap V = -{vlim} * tanh({kloop} / {vlim} * (i(Vmap) - i(Vmbp) + v(di)
 Xp      vdd sp gap dap gbp dbp ccp_p100_nring
 
 * ---- small pairs ----------------------------------------------------------
-* same bias, tail and loop as the large pairs, own tails and meters
+* bias and loop as above, each pair with its own tail and meters
 Itn4  sn4 0   {itail}
 Vman4 vdn dan4 0
 Vmbn4 vdn dbn4 0

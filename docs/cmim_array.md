@@ -221,9 +221,8 @@ ramp values within 1e-4 of the AC values.
   Over 32 units a half, the ratio sigma is about 0.025 %. No row holds it.
 - The voltage coefficient is not checked. The model cmim_core has none,
   while the process specification gives VCMIM1 and VCMIM2 (section 2.12).
-- cmim_1to3 has no testbench. signoff lists it as a cell that no testbench
-  measured. Its DRC, LVS and the extraction test in `tests/layout_cmim.test`
-  (1, 3 and 12 units) cover it.
+- Mismatch of cmim_1to3 is not checked either. A 4 x 4 um unit has a
+  0.25 % area spread, so the 1:3 ratio has a sigma of about 0.29 %.
 - The top nets' capacitance to the substrate and rail (85 fF on TA, 176 fF
   on TB in cmim_10p) is outside the figure, by the testbench's construction.
   TB carries more of it because its track runs beside the rail track. The
@@ -233,3 +232,104 @@ ramp values within 1e-4 of the AC values.
   joined, as for C_G. A use of the two halves with separate top plates, or
   with driven bottom plates that must load equally, would need a
   symmetric track order.
+
+## 9. cmim_1to3
+
+### 9.1 Testbench and figures
+
+`benches/cmim_ratio.sp` also holds cmim_1to3. Its bottom plates share the
+sources of cmim_10p, so both arrays are driven in the same two AC runs and
+ramps, and its joined top plates return to ground through a meter of their
+own (Vm3). The bottom nets of the two arrays do not load each other,
+because the sources are ideal. The figures of cmim_10p keep their names.
+cmim_1to3 prints its figures in fF, as listed in the following table.
+
+| figure | meaning |
+|---|---|
+| c_a_1to3_ff, c_b_1to3_ff | capacitance of A (1 unit) and B (3 units) (fF) |
+| c_total_1to3_ff | their sum |
+| ratio_1to3 | C_B/C_A |
+| ratio_1to3_err_pct, abs_ratio_1to3_err_pct | 100 (C_B/(3 C_A) - 1), signed, and its magnitude |
+| c_kit_1to3_ff | 4 units x (16 um2 CMIMA + 16 um CMIMP) = 98.56 fF |
+| total_1to3_dev_pct | 100 (c_total_1to3_ff / c_kit_1to3_ff - 1) |
+| c_a_1to3_ramp_ff, c_b_1to3_ramp_ff, ramp_1to3_dev_pct | the ramp values and their total's deviation from the AC total |
+
+While extending the testbench, 2 pi f was found to pass through a shell
+variable of six digits, which made every AC capacitance 7.5e-7 low. Each
+line now writes 2 pi f out. The cmim_10p figures moved accordingly
+(C_A = 4.901856 pF, equal to the hand value of section 7, and ramp
+against AC below 1e-5 %).
+
+### 9.2 Rows
+
+The two rows on cmim_1to3 are given in the following table.
+
+| row | figure | limit | corners |
+|---|---|---|---|
+| cmim_1to3_ratio_nominal | cmim_ratio.abs_ratio_1to3_err_pct | at most 1 % | tt, ss, ff, no mismatch |
+| cmim_1to3_total_tt | cmim_ratio.total_1to3_dev_pct | -5 % to +5 % | tt only, for the reason of cmim_total_tt |
+
+### 9.3 Derivation of the ratio bound
+
+Each capacitor is its units plus the extracted coupling from its bottom
+net to both top nets. In the extraction of run R4 (section 9.4) the values
+are the following: BA to TA 0.840 fF and to TB 0.318 fF, 1.158 fF in all,
+which is 4.70 % of A's unit of 24.64 fF; BB to TB 1.932 fF and to TA
+1.259 fF, 3.191 fF in all, which is 4.32 % of B's 73.92 fF. The nominal
+ratio error is then
+
+    C_B/(3 C_A) - 1 = (1 + 0.0432)/(1 + 0.0470) - 1 = -0.364 %
+
+at tt. The units grow at the wcs cap corner and shrink at bcs, while the
+coupling stays, so the error is -0.333 % at ss and -0.402 % at ff.
+
+The bound is **1 %**, 2.5 times the worst nominal error. It is exceeded by
+every unit fault: a lost B unit gives -33.3 %, a B unit on A's nets
+-66.7 %, and a lost A unit leaves C_A at about its 1.16 fF of coupling.
+Of the wiring, it is exceeded by 0.17 fF more or 0.35 fF less on A, or by
+0.49 fF less or 1.05 fF more on B, against the 1.09 fF of coupling that
+each unit carries on average.
+
+### 9.4 Results
+
+Run R4 was `make clean`, `taskset -c 4-7 make layout netlist`, then
+`taskset -c 4-7 signoff run signoff/prims.toml -v` (signoff 1.6c) on
+commit 4a9fb2f. It ended `SIGNOFF PASS prims: 5 passed; not applicable:
+lef, rebuilt, goals, faults`, with both rows of section 9.2 met. The
+results at each corner are given in the following table.
+
+| corner | C_A (fF) | C_B (fF) | C_B/C_A | ratio_1to3_err_pct (%) | total (fF) | total_1to3_dev_pct (%) | ramp against AC (%) |
+|---|---|---|---|---|---|---|---|
+| tt, 27 C | 25.7976 | 77.1107 | 2.98907 | -0.3645 | 102.908 | +4.412 | -1e-14 |
+| ss, 85 C, cap wcs | 28.2034 | 84.3282 | 2.99000 | -0.3334 | 112.532 | +14.18 | -1.3e-06 |
+| ff, -40 C, cap bcs | 23.3924 | 69.8952 | 2.98794 | -0.4019 | 93.288 | -5.349 | +9.1e-06 |
+
+- cmim_1to3_ratio_nominal: the worst value is 0.402 % at ff, against 1 %,
+  so the row is met.
+- cmim_1to3_total_tt: +4.412 % at tt, against plus or minus 5 %, so the row
+  is met, with 0.59 % (0.58 fF) to spare. The excess is the 4.35 fF of
+  coupling in the figure, 1.09 fF a unit. A 4 x 4 um unit carries about
+  4.4 % of tab and fringe coupling against 1 % for 10 x 10 um, so a unit
+  much smaller than 4 x 4 um in this layout would miss the 5 %.
+
+### 9.5 Hand calculation
+
+The hand values at tt are C_A = 24.64 + 1.158 = 25.7976 fF and
+C_B = 73.92 + 3.191 = 77.1107 fF, equal to the AC run's values to 1e-6, and
+a ratio error of -0.3645 %. The ramps give the same values within 1e-5 %.
+
+`tests/cmim_hand.tcl` now reads both subcircuits of the simulated netlist.
+For cmim_1to3 it checks that the plan holds 1 unit of A and 3 of B,
+compares C_A and C_B with the hand values within 1e-4 and the ramp values
+with the AC values within 1e-4, recomputes ratio_1to3 and
+ratio_1to3_err_pct from the printed halves and the error from the hand
+values (within 0.002 %), and recomputes c_kit_1to3_ff and
+total_1to3_dev_pct. It failed, as it must, on scratch copies of the
+testbench with C_B doubled, with c_kit_1to3_ff not printed, and with the
+ratio computed as 9 C_A/C_B.
+
+`tests/lib_cmim_bench.test` runs the testbench on stand-in arrays of
+ideal capacitors (15 tests): the halves in order, the ratio error just
+past and just inside 1 % with B high and low and with A high and low, the
+total just past and inside 5 % both ways, a lost B unit (-33.3 %), a
+missing A (no finite ratio below 1 %) and a missing cmim_1to3 (no figure).

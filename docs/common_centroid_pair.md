@@ -13,6 +13,8 @@ Runs named below:
 | R1 | `taskset -c 2,3 signoff run signoff/prims.toml -v` (signoff 1.6c) | 50edd2c | `SIGNOFF PASS prims: 5 passed` |
 | R2 | `taskset -c 2,3 signoff sim signoff/prims.toml pair_offset --corner tt --samples 200` | 4f154a8 | design time, not a sign-off |
 | R3 | `taskset -c 2,3 make layout netlist`, then `taskset -c 2,3 signoff run signoff/prims.toml -v` | f6f0269 | `SIGNOFF PASS prims: 5 passed`, figures equal to R1's |
+| R4 | `make clean`, `taskset -c 4-7 make layout netlist`, then `taskset -c 4-7 signoff run signoff/prims.toml -v` (signoff 1.6c) | 4a9fb2f | `SIGNOFF PASS prims: 5 passed`, with the rows of section 10 |
+| R5 | `taskset -c 4-7 signoff sim signoff/prims.toml pair_offset --corner tt --samples 200` | 4a9fb2f | design time, not a sign-off |
 
 S1 is a scratch run (not a project run): ngspice 45 by hand on R2's
 extracted netlists, described where it is used.
@@ -249,9 +251,149 @@ ccp_p100_nring.
 - Only the 2 nA tail. At a larger tail the devices leave weak inversion
   and the beta term grows; at 1 nA a device it is below 0.1 % of the
   variance.
-- ccp_n4 and ccp_p4 have no bench (signoff notes them as cells that no
-  bench measured).
+- The nominal rows of ccp_n4 and ccp_p4 do not see a dummy diffusion on
+  an n drain at tt or ff, where the leakage is far below the 0.6 to 1.2 pA
+  that ss/85 C gives (section 10.3).
 - The pair's area is about 23 times its devices' area: the two dummy rows
   and the end units are full-height 5/5 um fingers (24 dummy fingers).
 - Leakage mismatch between the drains is not modelled by the kit, so the
   85 C offset from unequal junction leakage is not seen by any row.
+
+## 10. The 4 um2 pairs
+
+### 10.1 Testbench
+
+`benches/pair_offset.sp` also holds ccp_n4 and ccp_p4, each as a
+differential pair on its own ideal 2 nA tail, with its own drain meters
+and nulling loop. Gate and drain bias, loop gain, limit and injected
+imbalance are shared with the large pairs, so one run measures all four
+pairs. The large pairs' printed names are unchanged. The small pairs print
+the same figures with the suffix 4: `vos_n4_mv`, `vos_p4_mv`, their
+magnitudes `abs_vos_n4_mv` and `abs_vos_p4_mv`, `ia_n4` to `ib_p4`,
+`vs_n4`, `vs_p4`, `gm_over_i_n4`, `gm_over_i_p4`, `n_slope_n4`,
+`n_slope_p4`, `nut_n4_mv` and `nut_p4_mv`.
+
+A 4/1 um device has the W/L of a 20/5 um device, so at 1 nA it also lies
+deep in weak inversion. Its slope factor differs slightly (table of
+section 10.4).
+
+### 10.2 Rows
+
+The rows on the small pairs in `signoff/prims.toml` are listed in the
+following table.
+
+| row | figure | statistic | limit | where |
+|---|---|---|---|---|
+| pair_offset_nominal_n4 | abs_vos_n4_mv | every run | max 0.002 mV | tt, ss, ff; no mismatch |
+| pair_offset_nominal_p4 | abs_vos_p4_mv | every run | max 0.002 mV | tt, ss, ff; no mismatch |
+| pair_offset_mismatch_n4 | vos_n4_mv | 3sigma of 40 | -20.42 to +20.42 mV | tt 27 C, seeds 1 to 40 |
+| pair_offset_mismatch_p4 | vos_p4_mv | 3sigma of 40 | -13.13 to +13.13 mV | tt 27 C, seeds 1 to 40 |
+
+### 10.3 Derivation of the limits
+
+**Nominal.** As for the large pairs, the layout and the extraction are
+symmetric finger for finger, and R4 shows a floor below 3e-10 mV. The
+smallest faults that the row must catch are the following:
+
+- one finger of four lost or on a wrong net: nUT ln(4/3), at least 7.06 mV
+  (n pair, ff/-40 C, nUT = 24.55 mV);
+- a dummy diffusion on a drain at ss/85 C. In R4 each small device's meter
+  reads 0.295 pA (n) and 3.26 pA (p) above its 1 nA, the leakage of its two
+  drain diffusions of 0.2 um2 each. A dummy diffusion of 0.2 or 0.4 um2
+  adds 0.15 to 0.30 pA (n) or 1.6 to 3.3 pA (p), that is 0.0057 to 0.0115 mV
+  (n, nUT = 38.96 mV) and 0.073 to 0.146 mV (p, nUT = 44.89 mV).
+
+The large pairs' bound of 0.1 mV would miss the second fault, because a
+1 um diffusion leaks about a fifth of a 5 um one. The bound is therefore
+**0.002 mV**, a factor of 2.9 below the smallest dummy fault (n pair) and
+seven decades above the floor. In current it is 0.006 % of the device
+current.
+
+**Mismatch.** The kit draws delvto and factuo for each extracted finger,
+which here is 1 x 1 um, so a device of four fingers has
+delvto_mm/sqrt(4 um2) and factuo_mm/sqrt(4 um2), the Pelgrom figures of a
+4 um2 device. The values are listed in the next table, with nUT of the
+bench at tt 27 C (R4).
+
+| | ccp_n4 | ccp_p4 |
+|---|---|---|
+| W L a device (4 fingers of 1/1 um) | 4 um2 | 4 um2 |
+| sigma_VT a device | 3.500 mV | 2.250 mV |
+| sigma_beta a device | 0.250 % | 0.200 % |
+| nUT at tt 27 C (R4) | 32.07 mV | 36.95 mV |
+| sigma(Vos) = sqrt(2) sqrt(sigma_VT^2 + (nUT sigma_beta)^2) | **4.951 mV** | **3.184 mV** |
+
+The sampling margin is that of section 6, X = 4.124 sigma, which gives
+**20.42 mV** (n) and **13.13 mV** (p). Pelgrom's law predicts a sigma
+sqrt(100/4) = 5 times that of the 100 um2 pairs (0.990 and 0.637 mV). The
+kit's 3 nm of dw and dl are left out again. On 1 um fingers they move a
+finger's current by 0.35 % and 0.10 % (n) and by 0.24 % and 0.60 % (p), a
+scratch operating point of one finger with W or L 3 nm larger. Together
+with the beta term this is 0.10 mV (n) and 0.14 mV (p) on sigma_VT a device,
+which changes sigma(Vos) by less than 0.2 %.
+
+### 10.4 Figures
+
+The nominal figures of R4, by corner, are given in the following table.
+
+| corner | process, temp | vos_n4 (mV) | vos_p4 (mV) | n_slope n4 | n_slope p4 | nUT n4 (mV) | nUT p4 (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | tt, 27 C | 4.53e-11 | 2.26e-11 | 1.2399 | 1.4286 | 32.07 | 36.95 |
+| ss | ss, 85 C | 4.53e-11 | 1.36e-10 | 1.2623 | 1.4546 | 38.96 | 44.89 |
+| ff | ff, -40 C | 4.53e-11 | 2.05e-10 | 1.2218 | 1.3964 | 24.55 | 28.06 |
+
+pair_offset_nominal_n4 and _p4 are met with a worst of 2.05e-10 mV
+against 0.002 mV. The sources sit at 0.651 V (n) and 2.761 V (p) at tt.
+
+The mismatch figures at tt 27 C are shown in the next table. Means and
+sigmas are over the samples' run logs (sigma with N - 1).
+
+| | ccp_n4 | ccp_p4 |
+|---|---|---|
+| hand sigma(Vos) | 4.951 mV | 3.184 mV |
+| R4, 40 samples: mean, sigma | -0.981 mV, 5.158 mV | +0.525 mV, 3.290 mV |
+| R4: mean -/+ 3 sigma (the row) | -16.454 to +14.492 mV | -9.345 to +10.395 mV |
+| R4: limit | +-20.42 mV, met | +-13.13 mV, met |
+| R5, 200 samples: mean, sigma | -0.419 mV, 5.394 mV | +0.006 mV, 3.618 mV |
+| R5 sigma / hand | 1.089 | 1.136 |
+
+The ratio of the small to the large pairs' sigma is given in the following
+table, against the 5 that Pelgrom's law predicts.
+
+| | n pairs | p pairs |
+|---|---|---|
+| R4, 40 samples | 5.158/0.973 = 5.30 | 3.290/0.550 = 5.98 |
+| R5, 200 samples | 5.394/0.925 = 5.83 | 3.618/0.647 = 5.59 |
+| hand | 4.951/0.990 = 5.00 | 3.184/0.637 = 5.00 |
+
+The small pairs lie 9 % and 14 % above the hand value in R5, which is
+1.8 and 2.7 times the 5 % standard error of a 200-sample sigma. A scratch
+run (S2, not a project run: ngspice 45 by hand, 1200 lone 1/1 um fingers
+of each type at the bench's bias, in one mismatch operating point with
+seed 11) gave a gate-referred sigma a finger of 6.86 mV (n) and 4.71 mV (p)
+against 7.00 and 4.51 mV by hand (2 % standard error). A second draw of
+400 fingers with seed 7 gave 7.44 and 4.64 mV. The kit's draw of a single
+finger therefore agrees with the hand value within a few percent, and most
+of the excess in R5 is sampling spread. The p pair may carry a few percent
+more than the hand value. The 40 samples of the row stay within the
+limit with 4 mV (n) and 2.7 mV (p) to spare.
+
+### 10.5 Hand checks
+
+`tests/pair_offset_hand.tcl` now runs the bench with its 40 samples and
+covers all four pairs:
+
+- planted +5 and -5 mV on B's gate move every pair's vos by the same
+  amount and sign within 1 %;
+- planted 0.0021 mV and -0.0019 mV put abs_vos_n4_mv and abs_vos_p4_mv
+  just past and just inside the 0.002 mV bound;
+- gm/I at a fixed source agrees with the bench within 2 % (n4: 31.12
+  against 31.18 1/V, p4: 27.10 against 27.06 1/V, the script's output on
+  4a9fb2f);
+- the sigma of each pair's 40 samples lies within 0.6 to 1.5 times the
+  Pelgrom value above, and the small over the large pair's sigma within
+  3 to 7.5.
+
+The script failed, as it must, on scratch copies of the bench with the
+sign of vos_p4_mv turned, with gm_over_i_n4 doubled, and with nut_p4_mv not
+printed.

@@ -330,8 +330,93 @@ from the bench, ended `SIGNOFF PASS` with the same figures.
   rsh along the 96 um row bends the ladder into a bow, which no row sees.
 - Head mismatch. The heads are 17.5 % of the unit and have no mismatch in
   the model, so contact spread is not in the INL figure.
-- `rpl_8_05x1` has no bench. It is signed off for DRC and LVS only.
+- The INL of `rpl_8_05x1` is printed but held by no row, and it is not
+  run with mismatch.
 - Tap settling. With about 1 fF a tap and 400 Ohm a unit, the ladder
   settles in nanoseconds, which was not simulated.
 - The ladder current itself. I_L is ideal in the bench, so its accuracy
   and temperature drift belong to the mirror's bias, not to this cell.
+
+## 11. The 8-unit ladder `rpl_8_05x1`
+
+### 11.1 Testbench
+
+`benches/ladder.sp` serves both ladders through the parameter `units`
+(default 64). With `units = 8` it instantiates `rpl_8_05x1` in place of
+`rpl_64_1x1285`, drives I_L into T8, and takes W = 0.5 um and L = 1.0 um
+for the expected unit. Both instances stand in one `.if` block of the
+netlist. ngspice still needs a subcircuit for the instance of the false
+branch, which signoff always supplies, because the testbench holds both
+cells. Any other count leaves no ladder, and the run fails on the missing
+top tap. The unit count is read back in `.control`, which prints it as
+`n_units`, and the figures of section 5 keep their names. For 8 units
+they are taken over T0 to T8, and inl_mid_lsb is the signed INL of T4.
+
+A row selects the small ladder with `at = {units = 8}`, so its runs are
+named `tt units=8` and so on. The rows of section 6 carry no `units` and
+run the 64-unit ladder exactly as before.
+
+### 11.2 Rows
+
+The rows on `rpl_8_05x1` are listed in the following table.
+
+| row | figure | limit | where |
+|---|---|---|---|
+| ladder_r_tt_8 | ladder.r_err_pct | max 5 % | tt 27 C only, units = 8 |
+| ladder_step_8 (stretch) | ladder.step_mv | 0.56 to 0.74 mV | tt, ss, ff, each at -40, 27, 85 C, units = 8 |
+
+ladder_r_tt_8 is held at tt only, for the reason of ladder_r_tt. A 0.5 um
+unit is 507.8 Ohm of body and 140 Ohm of heads (647.8 Ohm), so a lost head
+moves the figure by 10.8 % and an l wrong by 0.1 um by 7.8 %.
+
+The band of ladder_step_8 is the hand calculation's range over the nine
+points, 0.5944 mV (bcs, 85 C) to 0.7021 mV (wcs, -40 C), widened by the
+5 % of ladder_r_tt_8 and rounded outward. The heads are 21.6 % of the unit
+here, so the step moves by about +0.6 % at -40 C and -0.3 % at 85 C,
+and by +7.8 % and -7.8 % at wcs and bcs.
+
+### 11.3 Figures
+
+Run R4 was `make clean`, `taskset -c 4-7 make layout netlist`, then
+`taskset -c 4-7 signoff run signoff/prims.toml -v` (signoff 1.6c) on commit
+4a9fb2f. It ended `SIGNOFF PASS prims: 5 passed; not applicable: lef,
+rebuilt, goals, faults`, with every figure of the 64-unit ladder equal to
+R1's. The values are from `build/signoff/prims/spec/values.csv` and the
+runs' logs.
+
+At tt, 27 C, R4 gave r_end_ohm = 5182.5 Ohm, r_unit_ohm = 647.814 Ohm
+against r_kit_ohm = 647.813 Ohm, step_mv = 0.64781 mV, and r_err_pct =
+0.00030 % against 5 %.
+
+The mean step over the corners and temperatures (row ladder_step_8) is
+given in the following table, with the hand value of section 11.4 in
+parentheses.
+
+| corner (rppd) | -40 C | 27 C | 85 C |
+|---|---|---|---|
+| tt (typ) | 0.65185 mV (0.65185) | 0.64781 mV (0.64781) | 0.64579 mV (0.64579) |
+| ss (wcs) | 0.70215 mV (0.70214) | 0.69860 mV (0.69859) | 0.69714 mV (0.69714) |
+| ff (bcs) | 0.60156 mV (0.60156) | 0.59703 mV (0.59703) | 0.59444 mV (0.59444) |
+
+### 11.4 Hand calculation
+
+The unit follows from the formula of section 2 with W = 0.5 um and
+L = 1.0 um: rsh x 1.0/0.512 of body (507.81 Ohm typical, 558.59 Ohm wcs,
+457.03 Ohm bcs) and 2 x 35/0.5 = 140 Ohm of heads. At -40 C the body
+gives a factor of 0.99041 and the heads 1.06365, at 85 C 1.01121 and
+0.94490, as in section 6.3. The typical unit is 647.81 Ohm at 27 C,
+651.85 Ohm at -40 C and 645.79 Ohm at 85 C, equal to the simulation to
+1e-5.
+
+`tests/ladder_hand.tcl` repeats the unit at 27 C (r_kit_ohm, r_unit_ohm,
+step_mv and the span vt8 - vt0 within 1e-4) and the step at -40, 27 and
+85 C (within 1e-3) on the runs with `units = 8`, and checks that each run
+printed the unit count it was meant to run. It failed, as it must, on a
+scratch copy of the testbench that kept W = 1.0 um for the small ladder,
+and on one that did not print n_units.
+
+`tests/lib_rppd_bench.test` runs the testbench on stand-in ladders
+(27 tests, 9 of them new): the 8-unit figures as worked out, r_err_pct
+just past and just inside 5 % in both directions, the signed INL of T4,
+an open unit (no figure), `units = 8` without the small cell (ngspice
+fails) and `units = 16` (no figure).
