@@ -35,6 +35,11 @@ The runs named above are listed in the following table.
 | R4 | `make clean`, `taskset -c 4-7 make layout netlist`, then `taskset -c 4-7 signoff run signoff/prims.toml -v` (signoff 1.6c) | 4a9fb2f | `SIGNOFF PASS prims: 5 passed; not applicable: lef, rebuilt, goals, faults`, 18 of 18 spec items, spec check 50.8 s on 4 cores |
 | R5 | `taskset -c 4-7 signoff sim signoff/prims.toml pair_offset --corner tt --samples 200` | 4a9fb2f | design time, not a sign-off |
 | T1 | `taskset -c 4-7 bash tests/run.sh`, after R4 | 4a9fb2f | `tests: 302 passed, 0 failed` |
+| R6 | `taskset -c 4-7 make layout netlist`, then `taskset -c 4-7 signoff run signoff/prims.toml -v` | 9428690 | `SIGNOFF PASS prims: 5 passed`, spec figures equal to R4's |
+| T2 | `taskset -c 4-7 bash tests/run.sh`, after R6 | 9428690 | `tests: 302 passed, 0 failed` |
+
+Commit 9428690 adds the datasheets and changes one comment of the bench
+against 4a9fb2f.
 
 In R4 the figures of the large instances equal those of run CI1, except
 two changes of the bench. The nominal offset of ccp_p100_nring at ff is
