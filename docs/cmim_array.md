@@ -214,28 +214,9 @@ ratio_err_pct from the printed halves and from the hand values (within
 0.002 %), recomputes c_kit_pf from the cell list's plan, and requires the
 ramp values within 1e-4 of the AC values.
 
-## 8. Not checked
+## 8. cmim_1to3
 
-- Mismatch is not checked. The kit's mismatch library gives each cap_cmim
-  a 1 % / sqrt(W L / um2) area spread, which is 0.1 % for a 10 x 10 um unit.
-  Over 32 units a half, the ratio sigma is about 0.025 %. No row holds it.
-- The voltage coefficient is not checked. The model cmim_core has none,
-  while the process specification gives VCMIM1 and VCMIM2 (section 2.12).
-- Mismatch of cmim_1to3 is not checked either. A 4 x 4 um unit has a
-  0.25 % area spread, so the 1:3 ratio has a sigma of about 0.29 %.
-- The top nets' capacitance to the substrate and rail (85 fF on TA, 176 fF
-  on TB in cmim_10p) is outside the figure, by the testbench's construction.
-  TB carries more of it because its track runs beside the rail track. The
-  bottom nets are unequal in the same way (BA: 152 fF to VSS and 50 fF to
-  the substrate; BB: 17 fF and 89 fF), and TA couples to TB by 187 fF and
-  BA to BB by 205 fF. None of this enters the ratio when the top plates are
-  joined, as for C_G. A use of the two halves with separate top plates, or
-  with driven bottom plates that must load equally, would need a
-  symmetric track order.
-
-## 9. cmim_1to3
-
-### 9.1 Testbench and figures
+### 8.1 Testbench and figures
 
 `benches/cmim_ratio.sp` also holds cmim_1to3. Its bottom plates share the
 sources of cmim_10p, so both arrays are driven in the same two AC runs and
@@ -260,7 +241,7 @@ line now writes 2 pi f out. The cmim_10p figures moved accordingly
 (C_A = 4.901856 pF, equal to the hand value of section 7, and ramp
 against AC below 1e-5 %).
 
-### 9.2 Rows
+### 8.2 Rows
 
 The two rows on cmim_1to3 are given in the following table.
 
@@ -269,10 +250,10 @@ The two rows on cmim_1to3 are given in the following table.
 | cmim_1to3_ratio_nominal | cmim_ratio.abs_ratio_1to3_err_pct | at most 1 % | tt, ss, ff, no mismatch |
 | cmim_1to3_total_tt | cmim_ratio.total_1to3_dev_pct | -5 % to +5 % | tt only, for the reason of cmim_total_tt |
 
-### 9.3 Derivation of the ratio bound
+### 8.3 Derivation of the ratio bound
 
 Each capacitor is its units plus the extracted coupling from its bottom
-net to both top nets. In the extraction of run R4 (section 9.4) the values
+net to both top nets. In the extraction of run R4 (section 8.4) the values
 are the following: BA to TA 0.840 fF and to TB 0.318 fF, 1.158 fF in all,
 which is 4.70 % of A's unit of 24.64 fF; BB to TB 1.932 fF and to TA
 1.259 fF, 3.191 fF in all, which is 4.32 % of B's 73.92 fF. The nominal
@@ -290,12 +271,12 @@ Of the wiring, it is exceeded by 0.17 fF more or 0.35 fF less on A, or by
 0.49 fF less or 1.05 fF more on B, against the 1.09 fF of coupling that
 each unit carries on average.
 
-### 9.4 Results
+### 8.4 Results
 
 Run R4 was `make clean`, `taskset -c 4-7 make layout netlist`, then
 `taskset -c 4-7 signoff run signoff/prims.toml -v` (signoff 1.6c) on
 commit 4a9fb2f. It ended `SIGNOFF PASS prims: 5 passed; not applicable:
-lef, rebuilt, goals, faults`, with both rows of section 9.2 met. The
+lef, rebuilt, goals, faults`, with both rows of section 8.2 met. The
 results at each corner are given in the following table.
 
 | corner | C_A (fF) | C_B (fF) | C_B/C_A | ratio_1to3_err_pct (%) | total (fF) | total_1to3_dev_pct (%) | ramp against AC (%) |
@@ -312,7 +293,7 @@ results at each corner are given in the following table.
   4.4 % of tab and fringe coupling against 1 % for 10 x 10 um, so a unit
   much smaller than 4 x 4 um in this layout would miss the 5 %.
 
-### 9.5 Hand calculation
+### 8.5 Hand calculation
 
 The hand values at tt are C_A = 24.64 + 1.158 = 25.7976 fF and
 C_B = 73.92 + 3.191 = 77.1107 fF, equal to the AC run's values to 1e-6, and
@@ -333,3 +314,22 @@ ideal capacitors (15 tests): the halves in order, the ratio error just
 past and just inside 1 % with B high and low and with A high and low, the
 total just past and inside 5 % both ways, a lost B unit (-33.3 %), a
 missing A (no finite ratio below 1 %) and a missing cmim_1to3 (no figure).
+
+## 9. Not checked
+
+- Mismatch is not checked. The kit's mismatch library gives each cap_cmim
+  a 1 % / sqrt(W L / um2) area spread, which is 0.1 % for a 10 x 10 um unit.
+  Over 32 units a half, the ratio sigma is about 0.025 %. No row holds it.
+- The voltage coefficient is not checked. The model cmim_core has none,
+  while the process specification gives VCMIM1 and VCMIM2 (section 2.12).
+- Mismatch of cmim_1to3 is not checked either. A 4 x 4 um unit has a
+  0.25 % area spread, so the 1:3 ratio has a sigma of about 0.29 %.
+- The top nets' capacitance to the substrate and rail (85 fF on TA, 176 fF
+  on TB in cmim_10p) is outside the figure, by the testbench's construction.
+  TB carries more of it because its track runs beside the rail track. The
+  bottom nets are unequal in the same way (BA: 152 fF to VSS and 50 fF to
+  the substrate; BB: 17 fF and 89 fF), and TA couples to TB by 187 fF and
+  BA to BB by 205 fF. None of this enters the ratio when the top plates are
+  joined, as for C_G. A use of the two halves with separate top plates, or
+  with driven bottom plates that must load equally, would need a
+  symmetric track order.

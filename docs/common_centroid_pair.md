@@ -13,7 +13,7 @@ Runs named below:
 | R1 | `taskset -c 2,3 signoff run signoff/prims.toml -v` (signoff 1.6c) | 50edd2c | `SIGNOFF PASS prims: 5 passed` |
 | R2 | `taskset -c 2,3 signoff sim signoff/prims.toml pair_offset --corner tt --samples 200` | 4f154a8 | design time, not a sign-off |
 | R3 | `taskset -c 2,3 make layout netlist`, then `taskset -c 2,3 signoff run signoff/prims.toml -v` | f6f0269 | `SIGNOFF PASS prims: 5 passed`, figures equal to R1's |
-| R4 | `make clean`, `taskset -c 4-7 make layout netlist`, then `taskset -c 4-7 signoff run signoff/prims.toml -v` (signoff 1.6c) | 4a9fb2f | `SIGNOFF PASS prims: 5 passed`, with the rows of section 10 |
+| R4 | `make clean`, `taskset -c 4-7 make layout netlist`, then `taskset -c 4-7 signoff run signoff/prims.toml -v` (signoff 1.6c) | 4a9fb2f | `SIGNOFF PASS prims: 5 passed`, with the rows of section 9 |
 | R5 | `taskset -c 4-7 signoff sim signoff/prims.toml pair_offset --corner tt --samples 200` | 4a9fb2f | design time, not a sign-off |
 
 S1 is a scratch run (not a project run): ngspice 45 by hand on R2's
@@ -244,24 +244,9 @@ ended the same way with the same figures.
 dropped from `signoff/pending`: the n+ ring is signed off inside
 ccp_p100_nring.
 
-## 9. Not checked here
+## 9. The 4 um2 pairs
 
-- Mismatch only at tt 27 C. The offset is mostly dVT, so temperature moves
-  it little; no row holds it at -40 C or 85 C.
-- Only the 2 nA tail. At a larger tail the devices leave weak inversion
-  and the beta term grows; at 1 nA a device it is below 0.1 % of the
-  variance.
-- The nominal rows of ccp_n4 and ccp_p4 do not see a dummy diffusion on
-  an n drain at tt or ff, where the leakage is far below the 0.6 to 1.2 pA
-  that ss/85 C gives (section 10.3).
-- The pair's area is about 23 times its devices' area: the two dummy rows
-  and the end units are full-height 5/5 um fingers (24 dummy fingers).
-- Leakage mismatch between the drains is not modelled by the kit, so the
-  85 C offset from unequal junction leakage is not seen by any row.
-
-## 10. The 4 um2 pairs
-
-### 10.1 Testbench
+### 9.1 Testbench
 
 `benches/pair_offset.sp` also holds ccp_n4 and ccp_p4, each as a
 differential pair on its own ideal 2 nA tail, with its own drain meters
@@ -275,9 +260,9 @@ magnitudes `abs_vos_n4_mv` and `abs_vos_p4_mv`, `ia_n4` to `ib_p4`,
 
 A 4/1 um device has the W/L of a 20/5 um device, so at 1 nA it also lies
 deep in weak inversion. Its slope factor differs slightly (table of
-section 10.4).
+section 9.4).
 
-### 10.2 Rows
+### 9.2 Rows
 
 The rows on the small pairs in `signoff/prims.toml` are listed in the
 following table.
@@ -289,7 +274,7 @@ following table.
 | pair_offset_mismatch_n4 | vos_n4_mv | 3sigma of 40 | -20.42 to +20.42 mV | tt 27 C, seeds 1 to 40 |
 | pair_offset_mismatch_p4 | vos_p4_mv | 3sigma of 40 | -13.13 to +13.13 mV | tt 27 C, seeds 1 to 40 |
 
-### 10.3 Derivation of the limits
+### 9.3 Derivation of the limits
 
 **Nominal.** As for the large pairs, the layout and the extraction are
 symmetric finger for finger, and R4 shows a floor below 3e-10 mV. The
@@ -332,7 +317,7 @@ scratch operating point of one finger with W or L 3 nm larger. Together
 with the beta term this is 0.10 mV (n) and 0.14 mV (p) on sigma_VT a device,
 which changes sigma(Vos) by less than 0.2 %.
 
-### 10.4 Figures
+### 9.4 Figures
 
 The nominal figures of R4, by corner, are given in the following table.
 
@@ -378,7 +363,7 @@ of the excess in R5 is sampling spread. The p pair may carry a few percent
 more than the hand value. The 40 samples of the row stay within the
 limit with 4 mV (n) and 2.7 mV (p) to spare.
 
-### 10.5 Hand checks
+### 9.5 Hand checks
 
 `tests/pair_offset_hand.tcl` now runs the bench with its 40 samples and
 covers all four pairs:
@@ -397,3 +382,18 @@ covers all four pairs:
 The script failed, as it must, on scratch copies of the bench with the
 sign of vos_p4_mv turned, with gm_over_i_n4 doubled, and with nut_p4_mv not
 printed.
+
+## 10. Not checked here
+
+- Mismatch only at tt 27 C. The offset is mostly dVT, so temperature moves
+  it little; no row holds it at -40 C or 85 C.
+- Only the 2 nA tail. At a larger tail the devices leave weak inversion
+  and the beta term grows; at 1 nA a device it is below 0.1 % of the
+  variance.
+- The nominal rows of ccp_n4 and ccp_p4 do not see a dummy diffusion on
+  an n drain at tt or ff, where the leakage is far below the 0.6 to 1.2 pA
+  that ss/85 C gives (section 9.3).
+- The pair's area is about 23 times its devices' area: the two dummy rows
+  and the end units are full-height 5/5 um fingers (24 dummy fingers).
+- Leakage mismatch between the drains is not modelled by the kit, so the
+  85 C offset from unequal junction leakage is not seen by any row.

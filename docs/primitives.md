@@ -16,6 +16,7 @@ design-time runs.
 | run | command | commit | verdict |
 |---|---|---|---|
 | CI1 | `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone with `../shared` beside it (2 cores) | e3d7d8d | 280 passed, 0 failed; prims `SIGNOFF PASS`, mirror `SIGNOFF OPEN` |
+| CI2 | the same, after the rows on the second sizes | 932f5b4 | 304 passed, 0 failed; prims `SIGNOFF PASS`, mirror `SIGNOFF OPEN`; 237 s |
 | R1 | `signoff run signoff/prims.toml -v` (signoff 1.6c) | f93a4d3 with the bench in the tree | `SIGNOFF PASS` (the pair rows, limit then 6.17 %) |
 | R2 | `signoff sim signoff/prims.toml pair_ratio --corner tt --samples 300` | f93a4d3 with the bench in the tree | design time, not a sign-off |
 
@@ -54,8 +55,8 @@ signoff/prims.toml` reads both.
 
 The cells of the library's sign-off are listed in the following table.
 Areas are signoff's `CELL.area_um2` and wiring capacitances its
-`CELL.wiring_fF`, both of run CI1. Every cell is clean in the kit's DRC
-deck and matches its netlist in LVS in CI1.
+`CELL.wiring_fF`, both of run CI2 (CI1 gave the same). Every cell is clean
+in the kit's DRC deck and matches its netlist in LVS in CI2.
 
 | cell | primitive | parameters | area (um2) | wiring (fF) |
 |---|---|---|---|---|
@@ -81,23 +82,38 @@ ccp_p100_nring.
 
 The own rows of the library are measured on Magic's extraction of each
 drawn cell, at tt 27 C, ss 85 C (rppd and cap wcs) and ff -40 C (bcs).
-Mismatch rows run at tt 27 C with fixed seeds. Their limits are derived in
-the datasheet of each primitive, and the results of run CI1 are given in
-the following table.
+Mismatch rows run at tt 27 C with fixed seeds. Every listed cell but
+idm_2x045 and idm_3x2_ring is measured by a bench. The limits are derived
+in the datasheet of each primitive, and the results of run CI2 are given
+in the following table.
 
-| row | cell | limit | worst in CI1 | where |
+| row | cell | limit | worst in CI2 | where |
 |---|---|---|---|---|
 | pair_ratio_nominal | idm_5x1_ring | at most 0.1 % | 1.79e-08 % | tt |
 | pair_ratio_mismatch | idm_5x1_ring | sigma at most 6.81 % | 5.235 % | tt, 30 samples |
-| pair_offset_nominal_n | ccp_n100_ring | at most 0.1 mV | 4.53e-11 mV | tt |
-| pair_offset_nominal_p | ccp_p100_nring | at most 0.1 mV | 6.91e-07 mV | ff |
+| pair_offset_nominal_n | ccp_n100_ring | at most 0.1 mV | 1.82e-10 mV | ff |
+| pair_offset_nominal_p | ccp_p100_nring | at most 0.1 mV | 1.36e-10 mV | ff |
 | pair_offset_mismatch_n | ccp_n100_ring | mean -/+ 3 sigma within +-4.08 mV | -3.021 to +2.815 mV | tt, 40 samples |
 | pair_offset_mismatch_p | ccp_p100_nring | mean -/+ 3 sigma within +-2.63 mV | -1.741 to +1.558 mV | tt, 40 samples |
+| pair_offset_nominal_n4 | ccp_n4 | at most 0.002 mV | 4.53e-11 mV | tt |
+| pair_offset_nominal_p4 | ccp_p4 | at most 0.002 mV | 2.05e-10 mV | ff |
+| pair_offset_mismatch_n4 | ccp_n4 | mean -/+ 3 sigma within +-20.42 mV | -16.454 to +14.492 mV | tt, 40 samples |
+| pair_offset_mismatch_p4 | ccp_p4 | mean -/+ 3 sigma within +-13.13 mV | -9.345 to +10.395 mV | tt, 40 samples |
 | cmim_ratio_nominal | cmim_10p | at most 0.1 % | 0.0298 % | ff |
 | cmim_total_tt | cmim_10p | -5 to +5 % | +1.031 % | tt only |
+| cmim_1to3_ratio_nominal | cmim_1to3 | at most 1 % | 0.402 % | ff |
+| cmim_1to3_total_tt | cmim_1to3 | -5 to +5 % | +4.412 % | tt only |
 | ladder_r_tt | rpl_64_1x1285 | at most 5 % | 0.00032 % | tt only |
 | ladder_inl_mismatch | rpl_64_1x1285 | at most 0.5 LSB | 0.150 LSB | tt, 40 samples |
 | ladder_step (stretch) | rpl_64_1x1285 | 0.3 to 0.5 mV | 0.3666 to 0.4341 mV | every corner at -40, 27, 85 C |
+| ladder_r_tt_8 | rpl_8_05x1 | at most 5 % | 0.00030 % | tt only |
+| ladder_step_8 (stretch) | rpl_8_05x1 | 0.56 to 0.74 mV | 0.5944 to 0.7021 mV | every corner at -40, 27, 85 C |
+
+The pairs' mismatch rows hold Pelgrom's law at two areas. Over the 40
+samples of run R4 of *Common-centroid pair and NWell guard ring* (section
+9.4), whose bounds CI2 repeats to the last digit, the 4 um2 pairs' sigma
+is 5.30 (nmos) and 5.98 (pmos) times that of the 100 um2 pairs, against
+the 5 that the law predicts for a 25-fold area.
 
 ## 5. Interdigitated mirror
 
@@ -195,8 +211,8 @@ B, tt 27 C, gives d ln I_B/dV = 1/(32.26 mV))*, 0.7 % from the diode's
 
 ### 5.4 Figures
 
-The nominal figures of CI1 (equal to R1's) are given in the following
-table.
+The nominal figures of CI2 (equal to CI1's and R1's) are given in the
+following table.
 
 | corner | process, temp | err_pct (%) | n_slope | nut_mv |
 |---|---|---|---|---|
@@ -217,7 +233,7 @@ The hand figure is compared with the simulations in the following table.
 | | sigma of err_pct | ratio to hand |
 |---|---|---|
 | hand, kit's delvto and factuo, n = 1.239 | 4.885 % | 1 |
-| CI1, 30 samples (the row) | 5.235 % | 1.07 |
+| CI2, 30 samples (the row) | 5.235 % | 1.07 |
 | R2, 300 samples | 5.158 % | 1.06 |
 
 The 300-sample figure lies 1.4 of its standard errors (4.1 %) above the
@@ -231,9 +247,8 @@ kit changes.
   typical corner. The weak-inversion sigma scales with 1/(n UT), so it is
   about 30 % larger at -40 C and 18 % smaller at 85 C. No row holds it
   there.
-- idm_2x045, idm_3x2_ring, ccp_n4, ccp_p4, cmim_1to3 and rpl_8_05x1 have no
-  bench. signoff notes them as cells that no bench measured. They are
-  signed off for DRC and LVS only.
+- idm_2x045 and idm_3x2_ring have no bench. signoff notes them as cells
+  that no bench measured. They are signed off for DRC and LVS only.
 - LVS does not prove that a guard ring is closed or tied. The devices'
   bulk is the substrate or the well either way, and an n ring broken in
   one place still extracts as one net through its NWell. The ring check of

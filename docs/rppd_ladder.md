@@ -324,22 +324,9 @@ lef, rebuilt, goals, faults`, with every ladder figure equal to R1's
 The same command on commit 5e390eb, which only drops an unused parameter
 from the bench, ended `SIGNOFF PASS` with the same figures.
 
-## 10. Not checked here
+## 10. The 8-unit ladder `rpl_8_05x1`
 
-- Gradients. The kit models random mismatch only. A linear gradient of
-  rsh along the 96 um row bends the ladder into a bow, which no row sees.
-- Head mismatch. The heads are 17.5 % of the unit and have no mismatch in
-  the model, so contact spread is not in the INL figure.
-- The INL of `rpl_8_05x1` is printed but held by no row, and it is not
-  run with mismatch.
-- Tap settling. With about 1 fF a tap and 400 Ohm a unit, the ladder
-  settles in nanoseconds, which was not simulated.
-- The ladder current itself. I_L is ideal in the bench, so its accuracy
-  and temperature drift belong to the mirror's bias, not to this cell.
-
-## 11. The 8-unit ladder `rpl_8_05x1`
-
-### 11.1 Testbench
+### 10.1 Testbench
 
 `benches/ladder.sp` serves both ladders through the parameter `units`
 (default 64). With `units = 8` it instantiates `rpl_8_05x1` in place of
@@ -356,7 +343,7 @@ A row selects the small ladder with `at = {units = 8}`, so its runs are
 named `tt units=8` and so on. The rows of section 6 carry no `units` and
 run the 64-unit ladder exactly as before.
 
-### 11.2 Rows
+### 10.2 Rows
 
 The rows on `rpl_8_05x1` are listed in the following table.
 
@@ -375,7 +362,7 @@ points, 0.5944 mV (bcs, 85 C) to 0.7021 mV (wcs, -40 C), widened by the
 here, so the step moves by about +0.6 % at -40 C and -0.3 % at 85 C,
 and by +7.8 % and -7.8 % at wcs and bcs.
 
-### 11.3 Figures
+### 10.3 Figures
 
 Run R4 was `make clean`, `taskset -c 4-7 make layout netlist`, then
 `taskset -c 4-7 signoff run signoff/prims.toml -v` (signoff 1.6c) on commit
@@ -389,7 +376,7 @@ against r_kit_ohm = 647.813 Ohm, step_mv = 0.64781 mV, and r_err_pct =
 0.00030 % against 5 %.
 
 The mean step over the corners and temperatures (row ladder_step_8) is
-given in the following table, with the hand value of section 11.4 in
+given in the following table, with the hand value of section 10.4 in
 parentheses.
 
 | corner (rppd) | -40 C | 27 C | 85 C |
@@ -398,7 +385,7 @@ parentheses.
 | ss (wcs) | 0.70215 mV (0.70214) | 0.69860 mV (0.69859) | 0.69714 mV (0.69714) |
 | ff (bcs) | 0.60156 mV (0.60156) | 0.59703 mV (0.59703) | 0.59444 mV (0.59444) |
 
-### 11.4 Hand calculation
+### 10.4 Hand calculation
 
 The unit follows from the formula of section 2 with W = 0.5 um and
 L = 1.0 um: rsh x 1.0/0.512 of body (507.81 Ohm typical, 558.59 Ohm wcs,
@@ -420,3 +407,16 @@ and on one that did not print n_units.
 just past and just inside 5 % in both directions, the signed INL of T4,
 an open unit (no figure), `units = 8` without the small cell (ngspice
 fails) and `units = 16` (no figure).
+
+## 11. Not checked here
+
+- Gradients. The kit models random mismatch only. A linear gradient of
+  rsh along the 96 um row bends the ladder into a bow, which no row sees.
+- Head mismatch. The heads are 17.5 % of the unit and have no mismatch in
+  the model, so contact spread is not in the INL figure.
+- The INL of `rpl_8_05x1` is printed but held by no row, and it is not
+  run with mismatch.
+- Tap settling. With about 1 fF a tap and 400 Ohm a unit, the ladder
+  settles in nanoseconds, which was not simulated.
+- The ladder current itself. I_L is ideal in the bench, so its accuracy
+  and temperature drift belong to the mirror's bias, not to this cell.
