@@ -9,8 +9,9 @@
 .param rzspec=35
 
 * ladder under test, by its unit count: 64 (rpl_64_1x1285) or 8 (rpl_8_05x1)
-* A row picks the small ladder with at = {units = 8}. Any other count
-* leaves no ladder, so the bench fails on the missing top tap.
+* A row picks the small ladder with at = {units = 8}, and reads the
+* figures named _u8 that only that run prints. Any other count leaves no
+* ladder, so the bench fails on the missing top tap.
 .param units=64
 .param uw={units == 8 ? 0.5 : 1.0}
 .param ul={units == 8 ? 1.0 : 1.285}
@@ -71,6 +72,14 @@ else
   let n_units = n
   print n_units ilad r_end_ohm r_unit_ohm r_kit_ohm step_mv step_kit_mv
   print r_end_err_pct step_err_pct r_err_pct
+
+  * The small ladder's rows read these names, so a row that forgets
+  * units = 8 finds no figure in a run of the 64-unit ladder.
+  if n = 8
+    let r_err_u8_pct = r_err_pct
+    let step_u8_mv = step_mv
+    print r_err_u8_pct step_u8_mv
+  end
 
   * ---- INL --------------------------------------------------------------
   * worst INL against the end-point line, signed INL of the middle tap

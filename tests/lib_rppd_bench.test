@@ -187,6 +187,14 @@ foreach {name factor want} {
     } -result {1 1}
 }
 
+test bench8-names-1 {the _u8 figures are printed by a run of 8 units only, equal to the plain ones} -body {
+    set g8 [run_bench names8 [ladder8 [expr {$rkit8 * 1.02}]] {} rpl_8_05x1 8]
+    set g64 [run_bench names64 [ladder $rkit]]
+    list [expr {[dict get $g8 r_err_u8_pct] == [dict get $g8 r_err_pct]}] \
+         [expr {[dict get $g8 step_u8_mv] == [dict get $g8 step_mv]}] \
+         [dict exists $g64 r_err_u8_pct] [dict exists $g64 step_u8_mv]
+} -result {1 1 0 0}
+
 test bench8-mid-1 {units = 8: inl_mid_lsb is the signed INL of T4} -body {
     # unit 1 high by 10 %: T4 lies above the line by 0.1 (1 - 4/8) / (1 + 0.1/8)
     set g [run_bench mid8 [ladder8 $rkit8 1 [expr {$rkit8 * 1.1}]] {} rpl_8_05x1 8]

@@ -306,7 +306,7 @@ commit 434919a (161 passed, 0 failed, the other project tests included).
 | tests/lib_rppd.test | tclsh | rule values, plan, 17 refusals, writer (ports, series order, sizes, dummies, -vss), the prims list (28 tests) |
 | tests/layout_rppd.test | Magic | DRC control, DRC of 4 units 1/1.285, 3 units 0.5/0.5 and 1 unit 2.5/6; extraction: the series units, the dummies on T0 and TN for even and odd N, the port order (10 tests) |
 | tests/lib_extblock.test | tclsh, python | one body, idempotence, EXTBlock gaps of 0.30 (joined) and 0.32 um (kept), no body, rsil, a subcell placed twice, a head into Activ, missing, garbled and empty files, bad arguments, the rule table (17 tests) |
-| tests/lib_rppd_bench.test | tclsh, ngspice | the bench on ideal stand-in ladders: resistance, 5 % just past and just inside in both directions, worst INL in both orders and signs, 0.51 and 0.49 LSB, T32, taps, an open unit, a missing cell, a missing rsh_rppd (18 tests) |
+| tests/lib_rppd_bench.test | tclsh, ngspice | the bench on ideal stand-in ladders: resistance, 5 % just past and just inside in both directions, worst INL in both orders and signs, 0.51 and 0.49 LSB, T32, taps, an open unit, a missing cell, a missing rsh_rppd (18 tests at first; see section 10.4) |
 | tests/ladder_hand.tcl | tclsh, signoff | the hand calculation of section 6.3 on the extracted ladder |
 
 The EXTBlock cases are made at test time by `tests/cases/extblock_cases.py`,
@@ -340,8 +340,12 @@ top tap. The unit count is read back in `.control`, which prints it as
 they are taken over T0 to T8, and inl_mid_lsb is the signed INL of T4.
 
 A row selects the small ladder with `at = {units = 8}`, so its runs are
-named `tt units=8` and so on. The rows of section 6 carry no `units` and
-run the 64-unit ladder exactly as before.
+named `tt units=8` and so on. A run of 8 units also prints `r_err_u8_pct`
+and `step_u8_mv`, equal to `r_err_pct` and `step_mv`, and the rows on
+`rpl_8_05x1` read those. A row on the small ladder that left out `units =
+8` would run the 64-unit ladder, find no `_u8` figure and fail, rather than
+judge the wrong ladder. The rows of section 6 carry no `units` and run the
+64-unit ladder exactly as before.
 
 ### 10.2 Rows
 
@@ -349,8 +353,8 @@ The rows on `rpl_8_05x1` are listed in the following table.
 
 | row | figure | limit | where |
 |---|---|---|---|
-| ladder_r_tt_8 | ladder.r_err_pct | max 5 % | tt 27 C only, units = 8 |
-| ladder_step_8 (stretch) | ladder.step_mv | 0.56 to 0.74 mV | tt, ss, ff, each at -40, 27, 85 C, units = 8 |
+| ladder_r_tt_8 | ladder.r_err_u8_pct | max 5 % | tt 27 C only, units = 8 |
+| ladder_step_8 (stretch) | ladder.step_u8_mv | 0.56 to 0.74 mV | tt, ss, ff, each at -40, 27, 85 C, units = 8 |
 
 ladder_r_tt_8 is held at tt only, for the reason of ladder_r_tt. A 0.5 um
 unit is 507.8 Ohm of body and 140 Ohm of heads (647.8 Ohm), so a lost head
@@ -403,9 +407,10 @@ scratch copy of the testbench that kept W = 1.0 um for the small ladder,
 and on one that did not print n_units.
 
 `tests/lib_rppd_bench.test` runs the testbench on stand-in ladders
-(27 tests, 9 of them new): the 8-unit figures as worked out, r_err_pct
-just past and just inside 5 % in both directions, the signed INL of T4,
-an open unit (no figure), `units = 8` without the small cell (ngspice
+(28 tests, 10 of them on the small ladder): the 8-unit figures as worked
+out, r_err_pct just past and just inside 5 % in both directions, the `_u8`
+figures printed by a run of 8 units and by no run of 64, the signed INL of
+T4, an open unit (no figure), `units = 8` without the small cell (ngspice
 fails) and `units = 16` (no figure).
 
 ## 11. Not checked here
