@@ -57,9 +57,14 @@ name or equals a tap name.
 
 ## 2. Unit and ladder current
 
-The ladder current is I_L = 1 uA, a unity copy of IBIAS, as chosen by the
-lead. The step (LSB) of about 0.4 mV then asks for a unit of about 400 Ohm
-at tt, 27 C, with its heads. The kit's model of a unit is
+The ladder current is I_L = 1 uA, a unity copy of IBIAS. IBIAS is 1 uA or
+less and the quiescent budget allows the ladder 1 uA, so a 1:1 copy is the
+largest current the budget takes, and a unity mirror is the best-matched
+copy. The largest current keeps the ladder's resistance, and with it the
+error of any leakage into a tap and the taps' settling time, at its least.
+A constant current (not PTAT) keeps the range at -40 C, where the offsets
+that the trim must cover do not shrink. The step (LSB) of about 0.4 mV
+then asks for a unit of about 400 Ohm at tt, 27 C, with its heads. The kit's model of a unit is
 
     R = rsh L/(W + 0.012 um) + 2 rzspec/W
 
