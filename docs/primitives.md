@@ -17,6 +17,7 @@ design-time runs.
 |---|---|---|---|
 | CI1 | `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone with `../shared` beside it (2 cores) | e3d7d8d | 280 passed, 0 failed; prims `SIGNOFF PASS`, mirror `SIGNOFF OPEN` |
 | CI2 | the same, after the rows on the second sizes | 932f5b4 | 304 passed, 0 failed; prims `SIGNOFF PASS`, mirror `SIGNOFF OPEN`; 237 s |
+| CI3 | the same, after the `_u8` figures of the 8-unit ladder | c314d11 | 305 passed, 0 failed; prims `SIGNOFF PASS`, mirror `SIGNOFF OPEN`; 205 s; every figure equal to CI2's |
 | R1 | `signoff run signoff/prims.toml -v` (signoff 1.6c) | f93a4d3 with the bench in the tree | `SIGNOFF PASS` (the pair rows, limit then 6.17 %) |
 | R2 | `signoff sim signoff/prims.toml pair_ratio --corner tt --samples 300` | f93a4d3 with the bench in the tree | design time, not a sign-off |
 
@@ -85,7 +86,7 @@ drawn cell, at tt 27 C, ss 85 C (rppd and cap wcs) and ff -40 C (bcs).
 Mismatch rows run at tt 27 C with fixed seeds. Every listed cell but
 idm_2x045 and idm_3x2_ring is measured by a bench. The limits are derived
 in the datasheet of each primitive, and the results of run CI2 are given
-in the following table.
+in the following table (CI3 gave the same figures).
 
 | row | cell | limit | worst in CI2 | where |
 |---|---|---|---|---|

@@ -16,4 +16,4 @@ will answer it. Cases of later reviews are in `doc/design_review.rst`.
 | O3 | the paper's delay expression does not fit | | not yet: delay code and the `.tran` bench (R1c) |
 | B1 | trim budget left out the OTA's offset | the OTA's input pair is drawn as `common_centroid_pair` at 100 um2 a device (`ccp_n100_ring`, `ccp_p100_nring`); hand sigma(Vos) 0.990 mV (nmos) and 0.637 mV (pmos) from the kit's delvto; 40 extracted samples give 0.973 mV and 0.550 mV, and the rows `pair_offset_mismatch_n` and `_p` hold mean -/+ 3 sigma within +-4.08 mV and +-2.63 mV (clean-clone `.ci/run` at e3d7d8d; datasheet *Common-centroid pair and NWell guard ring*, sections 6 and 7). The nmos pair's 0.99 mV leaves about 1.66 mV of the 2 mV target for the load | in part: the whole OTA's offset and the trim bench over 40 samples not yet (R1d, R2) |
 | B2 | fault "M2 W halved" still trimmable at -40 C | the trim ladder `rpl_64_1x1285` (64 rppd units of 400 Ohm, I_L = 1 uA) is signed off; its step is 0.3666 to 0.4341 mV over every corner at -40, 27 and 85 C, so 31 steps up reach 11.36 to 13.46 mV and 32 steps down 11.73 to 13.89 mV (row `ladder_step`, clean-clone `.ci/run` at e3d7d8d; datasheet *rppd ladder rppd_ladder*, section 7). The fault needs n UT ln 2 upward, 15.4 mV or more at -40 C with the plan's n, so it lies at least 1.9 mV past the widest upward range (ss, -40 C), less about 0.14 mV for the kit's +1 % mean step in mismatch samples | in part: the margin with the characterised n (R1c) and the fault's run at 9 points (R2b) not yet |
-| B3 | CI estimate left out stretch rows, faults, a second sign-off | `docs/budget.md`: measured seconds of each check of this release's `signoff run`s and the wall time of `.ci/run` (237 s on 2 cores, clean-clone `.ci/run` at 932f5b4); `make test` runs each configuration once | in part: the whole mirror's first sign-off timed on 2 cores not yet (R2a) |
+| B3 | CI estimate left out stretch rows, faults, a second sign-off | `docs/budget.md`: measured seconds of each check of this release's `signoff run`s and the wall time of `.ci/run` (206 s on 2 cores, clean-clone `.ci/run` at c314d11); `make test` runs each configuration once | in part: the whole mirror's first sign-off timed on 2 cores not yet (R2a) |
