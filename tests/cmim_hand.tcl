@@ -11,10 +11,7 @@ set out   build/signoff/cmim_hand
 set carea 1.5e-3
 set cperi 40e-6
 
-proc fail {why} {
-    puts "FAIL $::name: $why"
-    exit 1
-}
+source [file join [file dirname [file normalize [info script]]] hand_setup.tcl]
 
 # ---- plans of both arrays -----------------------------------------------
 
@@ -44,10 +41,7 @@ if {[dict get $units(cmim_1to3) A] != 1 || [dict get $units(cmim_1to3) B] != 3} 
 
 # ---- the run ------------------------------------------------------------
 
-set cmd [list signoff sim signoff/prims.toml cmim_ratio --corner tt --out $out]
-if {[catch {exec {*}$cmd 2>@1} sum opts]} {
-    fail "signoff sim did not run cleanly: $sum"
-}
+set sum [sim signoff/prims.toml cmim_ratio --corner tt --out $out]
 puts $sum
 set dir [file join $out spec cmim_ratio tt]
 foreach f {run.log cells.spice} {

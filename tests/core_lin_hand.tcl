@@ -1,40 +1,17 @@
 #!/usr/bin/env tclsh
-# core_lin_hand: recompute the core_lin bench's err_pct by hand from the
-# values it prints, at tt, 27 C, gain 10 (extracted netlist).
-#   err_pct = 100 (Amax - Amin)/(Amax + Amin)   (signoff/mirror.limits.toml)
-# Checks:
-#   1. |err_pct - 100 (amax - amin)/(amax + amin)| < 1e-3 relative
-#      (a factor of 2 in err_pct, or amax and amin swapped, fails here);
-#   2. the error from the two end points alone, A1 = io_1/iin_1 and
-#      A13 = io_13/iin_13, is a lower bound: it must not exceed
-#      err_pct (1 + 1e-6);
-#   3. amax >= amin, both end gains lie in [amin, amax], A(10 nA) within
-#      0.5 % of the gain (the bench's own condition), err_pct > 0.
-# The printed values are read from the run's log (ngspice prints 11
-# significant digits there; signoff's summary line rounds to 5), and the
-# summary's err_pct must agree with the log's.
-# Run from the project's root:  tclsh tests/core_lin_hand.tcl
-# Prints "PASS core_lin_hand" (exit 0) or "FAIL core_lin_hand: reason" (exit 1).
+# ------------------------------------------------------------------------
+# tests/core_lin_hand.tcl
+# core_lin err_pct recomputed by hand at gain 10
+# ------------------------------------------------------------------------
 
 set name core_lin_hand
 set out  build/signoff/core_lin_hand
 set gain 10.0
+source [file join [file dirname [file normalize [info script]]] hand_setup.tcl]
 
-proc fail {why} {
-    puts "FAIL $::name: $why"
-    exit 1
-}
+# ---- run ----------------------------------------------------------------
 
-# --- run the bench through signoff (one run; its own output folder) -------
-set cmd [list signoff sim signoff/mirror.toml core_lin --corner tt \
-             --at gain=$gain --at temp=27 --out $out]
-if {[catch {exec {*}$cmd 2>@1} sum opts]} {
-    set code [dict get $opts -errorcode]
-    if {[lindex $code 0] eq "CHILDSTATUS"} {
-        fail "signoff sim exited with code [lindex $code 2]:\n$sum"
-    }
-    fail "signoff sim could not run: $sum"
-}
+set sum [sim signoff/mirror.toml core_lin --corner tt --at gain=$gain --at temp=27 --out $out]
 puts $sum
 
 # signoff's summary line: "core_lin tt gain=1.0 temp=27.0: ..., err_pct=X"
@@ -43,7 +20,9 @@ if {![regexp -line {^core_lin tt gain=[^ ]+ temp=[^ ]+:.*\merr_pct=([^ ,]+)} \
     fail "no err_pct in the summary of signoff sim"
 }
 
-# --- the run's log: the bench's "name = value" lines ----------------------
+# ---- the run's log -----------------------------------------------------
+
+# ngspice prints 11 digits in the log, signoff's summary only 5
 set logs [glob -nocomplain [file join $out spec core_lin tt_gain_*_temp_27*/run.log]]
 if {[llength $logs] != 1} {
     fail "expected one run log under $out/spec/core_lin, found [llength $logs]"
@@ -68,7 +47,7 @@ foreach n $need {
     set val($n) $v
 }
 
-# --- the hand calculation -------------------------------------------------
+# ---- hand calculation ---------------------------------------------------
 set err $val(err_pct)
 if {!($err > 0)} {
     fail "err_pct = $err is not positive"
@@ -79,6 +58,7 @@ foreach n {iin_1 iin_13 amax amin} {
 if {$val(amax) < $val(amin)} {
     fail "amax = $val(amax) is below amin = $val(amin)"
 }
+# err_pct = 100 (Amax - Amin)/(Amax + Amin); a factor of 2 or a swap fails
 set hand [expr {100.0*($val(amax) - $val(amin))/($val(amax) + $val(amin))}]
 set rel  [expr {abs($err - $hand)/$err}]
 if {!($rel < 1e-3)} {
@@ -86,6 +66,7 @@ if {!($rel < 1e-3)} {
               $err $hand $rel]
 }
 
+# the end points alone bound err_pct from below
 set a1  [expr {$val(io_1)/$val(iin_1)}]
 set a13 [expr {$val(io_13)/$val(iin_13)}]
 set tol 1e-9

@@ -8,10 +8,7 @@ set name ladder_hand
 # run from the project's root
 set out  build/signoff/ladder_hand
 
-proc fail {why} {
-    puts "FAIL $::name: $why"
-    exit 1
-}
+source [file join [file dirname [file normalize [info script]]] hand_setup.tcl]
 
 # ---- the kit's numbers for the unit -------------------------------------
 
@@ -40,14 +37,7 @@ set s_mid  [expr {sqrt(32.0 * 32 / 64) * $s_unit}]
 
 # ---- run ----------------------------------------------------------------
 
-set cmd [list signoff sim signoff/prims.toml ladder --corner tt --out $out]
-if {[catch {exec {*}$cmd 2>@1} sum opts]} {
-    set code [dict get $opts -errorcode]
-    if {[lindex $code 0] eq "CHILDSTATUS"} {
-        fail "signoff sim exited with code [lindex $code 2]:\n$sum"
-    }
-    fail "signoff sim could not run: $sum"
-}
+set sum [sim signoff/prims.toml ladder --corner tt --out $out]
 
 # name = value lines of one run's log, each printed once
 proc figures {dir {n 64}} {

@@ -8,10 +8,7 @@ set name pair_offset_hand
 # run from the project's root
 set out  [file normalize build/signoff/pair_offset_hand]
 
-proc fail {why} {
-    puts "FAIL $::name: $why"
-    exit 1
-}
+source [file join [file dirname [file normalize [info script]]] hand_setup.tcl]
 
 # pairs of the bench: suffix of the printed names, cell, instance, B's gate
 set pairs {
@@ -23,14 +20,7 @@ set pairs {
 
 # ---- the bench through signoff, 40 mismatch samples ----------------------
 
-set cmd [list signoff sim signoff/prims.toml pair_offset --corner tt --out $out]
-if {[catch {exec {*}$cmd 2>@1} sum opts]} {
-    set code [dict get $opts -errorcode]
-    if {[lindex $code 0] eq "CHILDSTATUS"} {
-        fail "signoff sim exited with code [lindex $code 2]:\n$sum"
-    }
-    fail "signoff sim could not run: $sum"
-}
+set sum [sim signoff/prims.toml pair_offset --corner tt --out $out]
 set run [file join $out spec pair_offset tt]
 set init [file join $out spice]
 foreach f [list [file join $run run.sp] [file join $run run.log] [file join $init .spiceinit]] {
