@@ -128,14 +128,8 @@ proc ::sautune::cmim::least {} {
 
 # plan shared by the drawing and the netlist writer
 proc ::sautune::cmim::plan {w l rows cols map o} {
-    foreach {v what} [list $w W $l L] {
-        if {![string is double -strict $v] || $v <= 0} {
-            error "cmim_array: unit $what '$v' is not a positive number of um"
-        }
-        if {abs($v - [::sautune::snap $v]) > 1e-9} {
-            error "cmim_array: unit $what = $v um is off the 5 nm grid"
-        }
-    }
+    ::sautune::check_um cmim_array "unit W" $w
+    ::sautune::check_um cmim_array "unit L" $l
     lassign [least] wmin lmin
     if {$w < $wmin - 1e-9 || $l < $lmin - 1e-9} {
         error "cmim_array: unit $w x $l um is below the least $wmin x $lmin um (MIM.a, TM1.a, the tabs)"

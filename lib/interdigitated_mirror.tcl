@@ -10,16 +10,8 @@ namespace eval ::sautune::idm {}
 
 # finger W and L, WHO naming the caller
 proc ::sautune::idm::check_size {who w l} {
-    foreach {v what} [list $w "finger W" $l "L"] {
-        if {![string is double -strict $v] || $v <= 0} {
-            error "$who: $what '$v' is not a positive number of um"
-        }
-    }
-    foreach {v what} [list $w "finger W" $l "L"] {
-        if {abs($v - [::sautune::snap $v]) > 1e-9} {
-            error "$who: $what = $v um is off the 5 nm grid"
-        }
-    }
+    ::sautune::check_um $who "finger W" $w
+    ::sautune::check_um $who L $l
     if {$l < [::sautune::rule Gat.a3] - 1e-9} {
         error "$who: L = $l um is below Gat.a3 = [::sautune::rule Gat.a3] um (thick-oxide gate length)"
     }

@@ -25,6 +25,16 @@ proc ::sautune::check_net {who what net} {
     }
 }
 
+# a positive size in um on the 5 nm grid
+proc ::sautune::check_um {who what value} {
+    if {![string is double -strict $value] || $value <= 0} {
+        error "$who: $what '$value' is not a positive number of um"
+    }
+    if {abs($value - [snap $value]) > 1e-9} {
+        error "$who: $what = $value um is off the 5 nm grid"
+    }
+}
+
 # 0 for no ring, else a width that holds a row of contacts
 proc ::sautune::check_ring {who width} {
     if {![string is double -strict $width] || $width < 0} {

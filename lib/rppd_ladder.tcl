@@ -13,14 +13,8 @@ proc ::sautune::rppd::plan {n w l vssnet} {
     if {![string is integer -strict $n] || $n < 1} {
         error "rppd_ladder: unit count '$n' is not a whole number of 1 or more"
     }
-    foreach {v what} [list $w "W" $l "L"] {
-        if {![string is double -strict $v] || $v <= 0} {
-            error "rppd_ladder: $what '$v' is not a positive number of um"
-        }
-        if {abs($v - [::sautune::snap $v]) > 1e-9} {
-            error "rppd_ladder: $what = $v um is off the 5 nm grid"
-        }
-    }
+    ::sautune::check_um rppd_ladder W $w
+    ::sautune::check_um rppd_ladder L $l
     if {$w < [::sautune::rule Rppd.a] - 1e-9} {
         error "rppd_ladder: W = $w um is below Rppd.a = [::sautune::rule Rppd.a] um"
     }
