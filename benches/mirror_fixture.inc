@@ -3,10 +3,10 @@
 * Common test fixture of the mirror's benches
 * ------------------------------------------------------------------------
 
-* Tolerances sit far below the figures, as in the core_lin bench: abstol is
-* 1e-6 of the smallest Io (0.1 nA at gain 0.1), and gmin stays below the
-* drains' own leakage.
-.options reltol=1e-6 abstol=1e-16 vntol=1e-9 gmin=1e-15
+* Tolerances sit far below the figures: abstol is 1e-5 of the smallest Io
+* (0.1 nA at gain 0.1), and gmin stays below the drains' own leakage. At
+* reltol 1e-6 Newton stalls at some points and the op fallback fails.
+.options reltol=1e-5 abstol=1e-15 vntol=1e-8 gmin=1e-15
 
 * ---- supplies and references ------------------------------------------------
 * Ib is fed from VDD, so I(Vdd) holds the bias current taken in.
