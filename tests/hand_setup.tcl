@@ -21,6 +21,12 @@ proc sim {args} {
     return $sum
 }
 
+# 1 if TEXT is a finite decimal number; string is double also takes nan,
+# inf and hexadecimal
+proc isnumber {text} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
+}
+
 # text of the file PATH, or a FAIL
 proc logtext {path} {
     if {[catch {open $path} f]} { fail "cannot read $path: $f" }
@@ -39,7 +45,7 @@ proc logfigures {path names} {
         if {[llength $hits] == 0} { fail "no line \"$n = value\" in $path" }
         if {[llength $hits] != 2} { fail "\"$n\" is printed more than once in $path" }
         set v [lindex $hits 1]
-        if {![string is double -strict $v]} { fail "\"$n = $v\" in $path is not a number" }
+        if {![isnumber $v]} { fail "\"$n = $v\" in $path is not a number" }
         dict set out $n $v
     }
     return $out
@@ -64,7 +70,7 @@ proc logvector {path vec} {
         if {[regexp {^(\d+)\t(.*)$} $line -> i rest]} {
             if {$i != [llength $values]} { fail "row $i of $vec in $path is out of order" }
             set v [lindex $rest $col]
-            if {![string is double -strict $v]} { fail "row $i of $vec in $path: '$v' is not a number" }
+            if {![isnumber $v]} { fail "row $i of $vec in $path: '$v' is not a number" }
             lappend values $v
         } elseif {[llength $values] > 0} {
             set col -1

@@ -142,6 +142,43 @@ proc hand_pm {args} {
     error "hand_pm: no crossing"
 }
 
+# frequency (Hz) where the unwrapped phase first reaches -135 degrees, on
+# the grid of hand_pm and then bisected
+proc hand_f135 {args} {
+    set x [expr {log(1e-3)}]
+    set ph 0.0
+    lassign [hand_t 1e-3 {*}$args] re im
+    set last [expr {atan2($im, $re)}]
+    set goal [expr {-0.75*$::pi}]
+    for {set i 0} {$i < 2400} {incr i} {
+        set xn [expr {$x + log(10)/200}]
+        set dp [phase_step $last $xn $args]
+        if {$ph + $dp <= $goal} {
+            set lo $x
+            set hi $xn
+            for {set k 0} {$k < 60} {incr k} {
+                set mid [expr {0.5*($lo + $hi)}]
+                if {$ph + [phase_step $last $mid $args] > $goal} { set lo $mid } else { set hi $mid }
+            }
+            return [expr {exp($hi)/(2*$::pi)}]
+        }
+        lassign [hand_t [expr {exp($xn)}] {*}$args] re im
+        set last [expr {atan2($im, $re)}]
+        set ph [expr {$ph + $dp}]
+        set x $xn
+    }
+    error "hand_f135: the phase does not reach -135 degrees"
+}
+
+# phase change from LAST (rad) to the hand loop at ln w = X, within one step
+proc phase_step {last x argl} {
+    lassign [hand_t [expr {exp($x)}] {*}$argl] re im
+    set d [expr {atan2($im, $re) - $last}]
+    if {$d > $::pi} { set d [expr {$d - 2*$::pi}] }
+    if {$d < -$::pi} { set d [expr {$d + 2*$::pi}] }
+    return $d
+}
+
 # The tanh limit lowers the first stage's gm at its DC current G/RG:
 # gma (1 - (G gma/(a1 islew))^2), with G where Mo carries (1 + A) Iin.
 proc gma_eff {gma a1 iin a} {
@@ -182,6 +219,24 @@ test mirror-loop-negative {loop: a negative margin reads negative} -body {
     list [expr {abs([dict get $g pm_deg] - $pm) < 0.5}] \
          [expr {abs([dict get $g fu_hz]/$fu - 1) < 0.01}] [expr {[dict get $g pm_deg] < -15}]
 } -result {1 1 1}
+
+# The IN pole reading: past the integrator's 90 degrees the IN pole at
+# 2.65 kHz puts -135 degrees at 2.64 kHz, CS taking the rest.
+test mirror-loop-f135 {loop: f135_hz against the hand loop} -body {
+    set g [run_bench loop_f135 loop {gma 5e-8 a1 1e4} {iin 1e-9 gain 1.0}]
+    set a [dict get $g gain_set]
+    set f [hand_f135 1e-9 $a [gma_eff 5e-8 1e4 1e-9 $a] 10e-12 1e4 1e12]
+    list [expr {abs([dict get $g f135_hz]/$f - 1) < 0.01}] [expr {abs($f/2.64e3 - 1) < 0.01}] \
+        [dict get $g rc]
+} -result {1 1 0}
+
+# A sweep that ends between fu and -135 degrees keeps the margin and
+# leaves the IN pole reading out.
+test mirror-loop-f135-absent {loop: no f135_hz past the sweep, the margin stands} -body {
+    set g [run_bench loop_f135_short loop {gma 5e-8 a1 1e4} {iin 1e-9 gain 1.0 fstop 2000}]
+    list [dict exists $g f135_hz] [dict exists $g pm_deg] [dict get $g rc] \
+        [string match "*no f135_hz*" [dict get $g log]]
+} -result {0 1 0 1}
 
 test mirror-loop-no-crossing {loop: a sweep that ends below fu voids} -body {
     voided [run_bench loop_short loop {gma 5e-8 a1 1e4} {iin 1e-9 gain 1.0 fstop 100}] \
