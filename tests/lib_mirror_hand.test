@@ -182,29 +182,30 @@ test mirror-loop-hand-point {loop hand check: a run at another gain fails} -body
 # ---- loop: limits -----------------------------------------------------------
 
 # each figure just inside and just past its limit, both ways
-foreach {figure hand} [list fu_hz $fu_hand f135_hz $f135_hand] {
+foreach {figure hand label} [list fu_hz $fu_hand "fu (Hz)" f135_hz $f135_hand "f135 (Hz)"] {
     foreach {scale result} {1.098 1 0.902 1 1.102 0 0.898 0} {
         test mirror-loop-hand-$figure-$scale "loop hand check: $figure at $scale times the hand value" -body {
             verdict mirror_loop_hand [loop_log loop_${figure}_$scale \
-                [dict replace $loop_figures $figure [expr {$hand*$scale}]]]
+                [dict replace $loop_figures $figure [expr {$hand*$scale}]]] "$label *"
         } -result $result
     }
 }
 foreach {scale result} {1.098 1 0.902 1 1.102 0 0.898 0} {
     test mirror-loop-hand-t0-$scale "loop hand check: T0 at $scale times the hand value" -body {
         verdict mirror_loop_hand [loop_log loop_t0_$scale \
-            [dict replace $loop_figures t0_db [expr {20*log10($t0_hand*$scale)}]]]
+            [dict replace $loop_figures t0_db [expr {20*log10($t0_hand*$scale)}]]] "T0 *"
     } -result $result
 }
 foreach {delta result} {4.98 1 -4.98 1 5.02 0 -5.02 0} {
     test mirror-loop-hand-pm-$delta "loop hand check: PM $delta degrees off the hand value" -body {
         verdict mirror_loop_hand [loop_log loop_pm_$delta \
-            [dict replace $loop_figures pm_deg [expr {$pm_hand + $delta}]]]
+            [dict replace $loop_figures pm_deg [expr {$pm_hand + $delta}]]] "PM *"
     } -result $result
 }
 
-# C_IN halved by a lost 1 pF: the IN pole reading no longer matches
-test mirror-loop-hand-cin {loop hand check: the bench's 1 pF left out of the op fails} -body {
+# A bench whose IN node lost its 1 pF reads f135 near 2.9 kHz, as the
+# arithmetic does with C_IN halved.
+test mirror-loop-hand-cin {loop hand check: f135 of half the C_IN fails} -body {
     verdict mirror_loop_hand [loop_log loop_cin [dict replace $loop_figures f135_hz 2900]] "f135*"
 } -result 0
 
@@ -255,7 +256,7 @@ foreach {delta result} {13.9 1 -13.9 1 14.1 0 -14.1 0} {
     test iq-hand-sum-$delta "iq hand check: iq at 1 nA $delta nA off the branch sum" -body {
         set i1 [expr {$sum_hand + $delta*1e-9}]
         set i2 [expr {$i1 + [lindex $iq_values 1] - [lindex $iq_values 0]}]
-        verdict iq_hand [iq_log iq_sum_$delta [lreplace $iq_values 0 1 $i1 $i2]]
+        verdict iq_hand [iq_log iq_sum_$delta [lreplace $iq_values 0 1 $i1 $i2]] "iq at 1 nA *"
     } -result $result
 }
 
@@ -263,7 +264,7 @@ foreach {delta result} {13.9 1 -13.9 1 14.1 0 -14.1 0} {
 foreach {scale result} {1.098 1 0.902 1 1.102 0 0.898 0} {
     test iq-hand-rise-$scale "iq hand check: the rise to 1 uA at $scale times the keeper's" -body {
         set i2 [expr {[lindex $iq_values 0] + $rise_hand*$scale}]
-        verdict iq_hand [iq_log iq_rise_$scale [lreplace $iq_values 1 1 $i2]]
+        verdict iq_hand [iq_log iq_rise_$scale [lreplace $iq_values 1 1 $i2]] "rise from *"
     } -result $result
 }
 

@@ -156,6 +156,100 @@ package: ss, -40 C +1.6 % and -1.5 %, ff, -40 C +0.6 % and -0.5 %, tt,
 +0.4 %. G stayed between 0.393 V (ff, 85 C, code 0) and 0.641 V (ss,
 -40 C, code 63), and every check held.
 
+### 4.1 Quiescent current against the branch sum
+
+The `iq` bench's first point (unity gain, Iin = 1 nA, the first entry of
+`iq_all`) is compared with the sum of the branch currents drawn from VDD.
+The branch sum given above for the `mirror_op` bench is taken to 1 nA,
+with the keeper's ratio from the characterisation. The check is `tests/iq_hand.tcl` (part of
+`make test`), and its run is
+`taskset -c 6,7 tclsh tests/iq_hand.tcl` on commit 3e0eef4, which runs
+`signoff sim signoff/mirror.toml iq --schematic --corner tt --at temp=27`
+once (7.3 s). Each term of the sum is listed in the following table.
+
+| branch | hand | origin |
+|--------|------|--------|
+| IBIAS into MB0 | 1000 nA | the bench's source, fed from VDD |
+| OTA divider MB1 through MB2, tail MT, cascode bias MB3 | 56 nA | MB1 is 1/20 of MB0, MT and MB3 are 2/25 and 1/25 of MB2 |
+| MLM through the p diode MLD, MLP through the ladder | 2000 nA | each 1:1 with MB0 |
+| keeper MK | 1.53 nA | K = 1.534 (`sizing::kdd` at V(S) = VC - VGS of M1) times Iin |
+| selector inverters, clamp | 0 | leakage only |
+| sum | 3057.5 nA | |
+| simulated, `iq_all` at 1 nA | 3050.9 nA | |
+
+The miss is -6.6 nA against a limit of 14 nA, which is half the OTA's
+share. A halved or doubled OTA share (-28 nA or +56 nA) or a missing
+1 uA branch therefore fails. The miss is mostly the shortfall of the two
+ladder copies (994.6 nA each at 10 nA in the table above), less the OTA's
+excess. At 1 nA the keeper is too small to show, so the script also
+compares the rise from 1 nA to 1 uA (the second entry less the first,
+1531.4 nA) with the keeper's current at 1 uA (K = 1.582) less that at
+1 nA, 1580.2 nA. The miss is -3.1 % against a limit of 10 %.
+
+### 4.2 Loop gain, crossover and IN pole against the loop arithmetic
+
+The `loop` bench is compared at tt, 27 C, Iin = 1 nA and gain 0.1 with
+the loop of the architecture (section 3.3), evaluated with the operating
+point's conductances and capacitances. This is the lowest gain of the
+1 nA margin row, where the IN pole lies closest to the crossover (2.4
+times above it), so both are read clean and the pole matters. The check
+is `tests/mirror_loop_hand.tcl` (part of `make test`), and its run is
+`taskset -c 6,7 tclsh tests/mirror_loop_hand.tcl` on commit 3e0eef4,
+which runs `signoff sim signoff/mirror.toml loop --schematic --corner tt
+--at temp=27 --at iin=1e-9 --at gain=0.1 --at hand=1` once (5.5 s).
+
+Besides the margin the bench prints `f135_hz`, where the phase has
+fallen 45 degrees past the first stage's 90. It reads the IN pole where
+that pole is the second one. At 1 uA it reads about 60 kHz, which is
+another pole (not identified here), since the closed form puts the IN
+pole near 2 MHz there. With `hand=1` the bench
+also prints the operating point of M1, M2, MK, the dummy, Mo, the input
+pair, the cascodes at G, the clamp and C_G. The rows run without it,
+because the device names hold on the schematic only. The values that
+enter the arithmetic are listed in the following table.
+
+| quantity | value | origin |
+|----------|-------|--------|
+| A, K | 0.0999, 1.557 | currents of M2 and MK over M1's |
+| gm1, slope factor of M1 | 31.0 nS, 1.252 | M1 |
+| gm_o, slope factor of Mo | 74.9 nS, 1.372 | Mo |
+| C_IN | 1.615 pF | the bench's 1 pF, M1's gate, IN-S overlap and drain junction (0.49 pF), the pair's gate (0.13 pF), the clamp |
+| C_S | 0.552 pF | source junctions of M1, M2 and MK, gate-source capacitance of M2 and MK, the dummy, Mo's drain |
+| gm_a/C_G | 3039 rad/s | gm of MP1 (30.5 nS) over 10.00 pF of cap_cmim and 0.03 pF of the devices at G |
+| A1 | 32363 (90.2 dB) | gm_a over the output conductance of the two cascodes at G |
+
+The figures of the bench and of the arithmetic are compared in the
+following table.
+
+| figure | simulated | hand | miss | limit |
+|--------|-----------|------|------|-------|
+| T0 | 47198 (93.48 dB) | 46811 | +0.83 % | 10 % |
+| crossover fu | 661.13 Hz | 658.69 Hz | +0.37 % | 10 % |
+| f135 | 1612.0 Hz | 1655.8 Hz | -2.65 % | 10 % |
+| phase margin | 68.91 deg | 69.11 deg | -0.21 deg | 5 deg |
+
+A factor of 2 in gm_a/C_G moves fu by +79 or -48 % and the margin by
+-14 or +10 degrees, and a factor of 2 in C_IN moves f135 by +78 or -46 %.
+A swapped sign of the gms1 s C_IN term moves the IN pole by a factor of
+about 4, and a loop of the wrong sign voids the bench, whose phase then
+does not start near 0. The misses left are below 3 %. The arithmetic
+leaves out the first stage's inner poles, which probably account for
+most of the miss of f135 (not isolated).
+
+The closed forms of the architecture's section 3.3, with the ratio
+(1 + A + K)/(A + K) = 1.604, give a crossover asymptote of 775.6 Hz and
+an IN pole of 1906 Hz. With Mo's own gm the ratio is 1.446 and the
+asymptote 699.7 Hz. The closed form lies 11 % above it, because it takes
+Mo's slope factor as M1's, while Mo's source sits at VSS, so it errs on
+the safe side. The IN pole with C_S left out is 1919 Hz by hand, and
+C_S lowers the -135 degree point to 1656 Hz.
+
+Each check runs at its one point only. `tests/lib_mirror_hand.test`
+feeds the two scripts run logs with each figure just inside its limit,
+which must pass, and just past it in both directions, which must fail.
+A missing log and a figure that is missing, printed twice, garbled or
+not finite must fail as well.
+
 ## 5. Mismatch of the ladder currents
 
 The net current into VG2C is I(MLP) - I(MLN). MB0 is common to both
