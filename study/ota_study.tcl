@@ -10,7 +10,6 @@ namespace eval ::ota_study {
     variable netlist [file join $root build netlist mirror_ota.spice]
     variable core [file join $root build netlist mirror_core.spice]
     variable ibias 1e-6
-    variable vc 1.2
     variable w 400.0
     variable samples 40
 
@@ -90,6 +89,19 @@ proc ::ota_study::prepare {folder corner temp params seed includes} {
     close $fh
 }
 
+# DECK with the header included after its title line, written into FOLDER;
+# the path of the copy. Signoff's decks carry no header of their own.
+proc ::ota_study::compose {deck folder} {
+    set fh [open $deck]
+    set lines [split [read $fh] \n]
+    close $fh
+    set copy [file join $folder [file tail $deck]]
+    set fh [open $copy w]
+    puts -nonewline $fh [join [linsert $lines 1 ".include ota_header.sp"] \n]
+    close $fh
+    return $copy
+}
+
 # output of ngspice on DECK in FOLDER, or an error if the run exits non-zero
 proc ::ota_study::run {deck folder} {
     set ::env(PDK_ROOT) [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
@@ -107,36 +119,19 @@ proc ::ota_study::run {deck folder} {
     return $text
 }
 
-# ---- operating points ---------------------------------------------------
-
-# Mo's current and V(S) for Iin and gain: Mo sinks Iin (1 + A + K), and S
-# sits one VGS of M1 below VC
-proc ::ota_study::point {corner temp iin gain} {
-    variable vc
-    variable w
-    set d  [expr {$iin/$w}]
-    set vs [expr {$vc - [::sizing::vgs $corner $temp -vs 0.7 -density $d]}]
-    set vs [expr {min(0.9, max(0.5, $vs))}]
-    set k  [::sizing::kdd $corner $temp -vs $vs]
-    set vgs [::sizing::vgs $corner $temp -vs $vs -density $d]
-    return [dict create imo [expr {$iin*(1.0 + $gain + $k)}] vso [expr {$vc - $vgs}] k $k]
-}
-
 # ---- benches ------------------------------------------------------------
 
-variable ::ota_study::ol_names {imo vg vin_os idd gm_pair id_pair a1_db fu_hz gma_cg}
+variable ::ota_study::ol_names {imo vs k_keeper vg vos_mv idd gm_p2 id_p2 a1_db fu_hz gma_cg}
 
 proc ::ota_study::ol {corner temp iin gain {seed 0} {tag ""}} {
     variable root
-    variable ibias
     variable netlist
+    variable core
     variable ol_names
-    set p [point $corner $temp $iin $gain]
     set folder [file join $root build ota ol${tag}_${corner}_${temp}_${iin}_$gain]
-    prepare $folder $corner $temp [dict create ibias $ibias imo [dict get $p imo] \
-        vso [dict get $p vso]] $seed [list $netlist]
-    set f [parse [run [file join $root benches ota_ol.sp] $folder] $ol_names]
-    return [dict merge $p $f]
+    prepare $folder $corner $temp [dict create iin $iin gain $gain] $seed [list $netlist $core]
+    set deck [compose [file join $root benches ota_ol.sp] $folder]
+    return [parse [run $deck $folder] $ol_names]
 }
 
 variable ::ota_study::loop_names {vg2 a_loop vin_op vs_op vg_op ut iq_ota gm_mo k_keeper ph0 t0 fu_hz pm_deg}
@@ -180,8 +175,8 @@ proc ::ota_study::main {argv} {
     set what [lindex $argv 0]
     switch -- $what {
         ol {
-            puts [format "| %-6s | %-5s | %-6s | %-5s | %-9s | %-7s | %-8s | %-7s | %-9s |" \
-                corner temp Iin gain "I(Mo)" "V(G)" "A1 (dB)" "Vos" "gm_a/C_G"]
+            puts [format "| %-6s | %-5s | %-6s | %-5s | %-9s | %-7s | %-8s | %-8s | %-9s |" \
+                corner temp Iin gain "I(Mo)" "V(G)" "A1 (dB)" "Vos (mV)" "gm_a/C_G"]
             foreach p [::sizing::points] {
                 lassign $p c t
                 foreach op $ol_points {
@@ -190,9 +185,9 @@ proc ::ota_study::main {argv} {
                         puts [format "| %-6s | %-5s | %-6s | %-5s | failed: %s |" $c $t $iin $gain $f]
                         continue
                     }
-                    puts [format "| %-6s | %-5s | %-6s | %-5s | %-9.3g | %-7.4f | %-8.2f | %-7.3g | %-9.4g |" \
+                    puts [format "| %-6s | %-5s | %-6s | %-5s | %-9.3g | %-7.4f | %-8.2f | %-8.3g | %-9.4g |" \
                         $c $t $iin $gain [dict get $f imo] [dict get $f vg] [dict get $f a1_db] \
-                        [dict get $f vin_os] [dict get $f gma_cg]]
+                        [dict get $f vos_mv] [dict get $f gma_cg]]
                 }
             }
         }
@@ -203,7 +198,7 @@ proc ::ota_study::main {argv} {
                 set v {}
                 for {set s 1} {$s <= $samples} {incr s} {
                     set f [ol $c $t 1e-8 1.0 $s _mc$s]
-                    lappend v [expr {1e3*[dict get $f vin_os]}]
+                    lappend v [dict get $f vos_mv]
                 }
                 lassign [stats $v] mean sigma lo hi
                 puts [format "| %-6s | %-5s | %-10.3f | %-10.3f | %-10.3f | %-10.3f |" $c $t $mean $sigma $lo $hi]
@@ -224,24 +219,6 @@ proc ::ota_study::main {argv} {
         }
         hand {
             hand
-        }
-        swing {
-            # G and A1 over Mo's current at a fixed drain voltage
-            variable root
-            variable ibias
-            variable netlist
-            variable ol_names
-            lassign [lrange $argv 1 end] c t vso
-            puts [format "| %-6s | %-5s | %-9s | %-7s | %-8s |" corner temp "I(Mo)" "V(G)" "A1 (dB)"]
-            foreach imo {3e-10 1e-9 3e-9 1e-8 1e-7 1e-6 1e-5 3e-5 6e-5 1e-4} {
-                set folder [file join $root build ota swing_${c}_${t}_$imo]
-                prepare $folder $c $t [dict create ibias $ibias imo $imo vso $vso] 0 [list $netlist]
-                if {[catch {parse [run [file join $root benches ota_ol.sp] $folder] $ol_names} f]} {
-                    puts [format "| %-6s | %-5s | %-9.3g | failed: %s |" $c $t $imo $f]
-                    continue
-                }
-                puts [format "| %-6s | %-5s | %-9.3g | %-7.4f | %-8.2f |" $c $t $imo [dict get $f vg] [dict get $f a1_db]]
-            }
         }
         default {
             error "usage: ota_study.tcl ol|offset|hand|loop CORNER TEMP IIN GAIN"
@@ -266,7 +243,7 @@ proc ::ota_study::hand {} {
     # C_G from the cap_cmim symbol's formula, 81.6 um square
     set side 81.6e-6
     set cg [expr {$side*$side*1.5e-3 + 4*$side*40e-12}]
-    set gm_hand [expr {[dict get $o gm_pair]/$cg}]
+    set gm_hand [expr {[dict get $o gm_p2]/$cg}]
 
     # A1 against the closed loop's T0, whose ratio to A1 the package gives
     set a1 [expr {pow(10, [dict get $o a1_db]/20.0)}]

@@ -63,19 +63,6 @@ test ota-stats-4 {one value fails} -body {
     ota_study::stats {1.0}
 } -returnCodes error -result {ota_study: stats needs two values or more, got 1}
 
-# ---- operating points -------------------------------------------------------
-
-test ota-point-1 {Mo sinks Iin (1 + A + K), with K the keeper's ratio} -body {
-    set p [ota_study::point tt 27 1e-9 0.1]
-    near [dict get $p imo] [expr {1e-9*(1.1 + [dict get $p k])}] 1e-12
-} -result 1
-
-test ota-point-2 {S lies below VC, and lower at 1 uA than at 1 nA} -body {
-    set lo [dict get [ota_study::point tt 27 1e-9 1.0] vso]
-    set hi [dict get [ota_study::point tt 27 1e-6 1.0] vso]
-    list [expr {$lo < 1.2 && $lo > 0.4}] [expr {$hi < $lo}]
-} -result {1 1}
-
 # ---- run folders ------------------------------------------------------------
 
 set folder [file join [tcltest::temporaryDirectory] ota_study_case]
@@ -106,6 +93,20 @@ test ota-prepare-2 {a seed draws a mismatch sample} -body {
 test ota-prepare-3 {a missing netlist fails} -body {
     ota_study::prepare $folder tt 27 {} 0 [list [file join $folder none.spice]]
 } -returnCodes error -match glob -result {ota_study: no netlist *none.spice (make netlist first)}
+
+test ota-compose-1 {the header follows the deck's title line, the rest unchanged} -body {
+    set deck [file join [tcltest::temporaryDirectory] ota_deck.sp]
+    set fh [open $deck w]; puts -nonewline $fh "title\nVdd VDD 0 1\n.end\n"; close $fh
+    set fh [open [ota_study::compose $deck $folder]]
+    set text [read $fh]
+    close $fh
+    file delete $deck
+    set text
+} -result "title\n.include ota_header.sp\nVdd VDD 0 1\n.end\n"
+
+test ota-compose-2 {a missing deck fails} -body {
+    ota_study::compose [file join $folder none.sp] $folder
+} -returnCodes error -match glob -result {couldn't open *none.sp*}
 
 file delete -force $folder $netfile
 finish
