@@ -6,8 +6,9 @@ p-channel input pair, IN on its non-inverting input and VC on its inverting
 input, into node G. The compensation capacitor C_G (cap_cmim) is placed from
 G to VSS, and the n-channel sink Mo (gate G, drain SO) is the second stage.
 G rises with IN, and Mo inverts, so the path from IN to S is inverting when
-SO is joined to S. The cell holds no ideal element. It is a first design:
-no signoff configuration reads it yet, and no row is signed off with it.
+SO is joined to S. The cell holds no ideal element. It is a first design
+with no layout yet, so its own rows in the sign-off configuration are
+stretch rows (section 11).
 
 ## 1. Ports
 
@@ -98,6 +99,9 @@ V(S) is VC less M1's VGS, both from the sizing package. An inductor of
 1e12 H opens the servo for AC, and A1 is |v(G)/v(IN)| at 0.1 mHz. The
 servo's swing is limited to 50 mV, because with a linear servo the
 operating point failed at 1 uA and settled on a false solution at 85 C.
+The bench has since become the sign-off bench of section 11, which takes K
+and V(S) from mirror_core in the same deck instead of the sizing package;
+the study's `ol`, `offset`, `loop` and `hand` commands now run that deck.
 
 The points are Iin = 1 nA and 1 uA at gains 0.03 and 30 as the issue asks,
 plus 1 uA at gain 10, which is the phase-margin row with the largest
@@ -118,7 +122,8 @@ current in Mo (12.6 uA). At 1 uA and gain 30, M2 carries 30 uA and Mo
 
 The least gain is 76.5 dB at ff, 85 C, 1 nA and gain 0.03, 6.5 dB above
 the 70 dB target. At 85 C the gain is 5 to 9 dB below that at 27 C at every
-point, and the cause was not isolated. By the estimate in section 3.3 of
+point. Section 11.4 traces this to the drain junction of the p cascode MP4
+on G. By the estimate in section 3.3 of
 the architecture, 76.5 dB puts the first stage's share of the linearity error at
 50 ln(100)/A1 = 0.03 %.
 
@@ -145,9 +150,10 @@ at these points is 1 uV to 81 uV.
 
 G must stay inside the first stage's swing while Mo sinks from about
 2.5 nA (1 nA at gain 0.03) to 33 uA (1 uA at gain 30), with its drain at
-V(S), 0.5 to 0.75 V. The command `ota_study.tcl swing CORNER TEMP VSO`
-steps Mo's current at a fixed drain voltage. The next table gives the
-edges it found.
+V(S), 0.5 to 0.75 V. The command `ota_study.tcl swing CORNER TEMP VSO` of
+commit 2c9f1b7 stepped Mo's current at a fixed drain voltage. It was
+removed when the bench came to take its point from mirror_core (section
+11). The next table gives the edges it found.
 
 | corner, temp | V(SO) | A1 at the low edge | A1 at the high edge |
 |--------------|-------|--------------------|---------------------|
@@ -254,16 +260,15 @@ command. C_G is taken from the cap_cmim symbol's formula (1.5 fF/um2 and
 
 ## 10. Open items and weaknesses
 
-- No `ota_ol` rows exist in `signoff/mirror.toml`. The study runs its own
-  decks, and the bench reads its headers from `study/ota_study.tcl`, not
-  from signoff. Turning it into a signoff bench means the header's
-  parameters (imo, vso) become `.param` defaults that signoff can set.
+- The rows `ota_gain` and `ota_offset` are stretch rows until
+  `mirror_ota` has a layout (section 11).
 - The low end of G's swing is the tight side. At ff, 85 C the first stage
   falls below 70 dB for G under about 0.25 V, and the point at 1 nA and
   gain 0.03 sits at 0.28 V. More room would need a lower Y2 or a sink that
   runs at a higher gate voltage at a few nA, and neither was tried.
-- A1 drops by 5 to 9 dB at 85 C. The cause (leakage at G, or the weak
-  inversion of the cascodes at a few UT of drain voltage) was not isolated.
+- A1 drops by 5 to 9 dB at 85 C, because the drain junction of MP4 takes
+  20 to 53 % of the conductance at G there (section 11.4). A smaller drain
+  diffusion of MP4 was not tried.
 - At -40 C, Y2 sits at 82 mV at ss (about 4 UT). The gain is still 91 dB,
   because the cascode MN4 carries it, but MN2 is at the edge of saturation.
 - gm_a/C_G follows IBIAS directly. IBIAS = 1 uA is this study's choice, and
@@ -274,7 +279,143 @@ command. C_G is taken from the cap_cmim symbol's formula (1.5 fF/um2 and
   was not built here.
 - The tail slews C_G at 2.1 nA/10 pF, about 0.2 V/ms. Steps, start-up and
   settling were not simulated.
-- The offset's 40 samples use seeds 1 to 40 at every corner. No layout,
-  DRC or LVS of `mirror_ota` exists, and the hand checks are not part of
-  `tests/run.sh`, because `make netlist` does not build
-  `build/netlist/mirror_ota.spice`.
+- The study's offset samples use seeds 1 to 40 at every corner. No layout,
+  DRC or LVS of `mirror_ota` exists.
+
+## 11. Rows in the sign-off
+
+The sign-off configuration lists `mirror_ota` with its schematic and no
+layout, and holds two rows of its own on the bench `ota_ol`
+(`benches/ota_ol.sp`). A row on a cell with no layout cannot pass, so both
+are stretch rows until the layout exists and are binding from then on. The
+figures of this section come from
+`taskset -c 4,5 signoff sim signoff/mirror.toml ota_ol -j 2 --schematic` at
+commit 343eb15, which took 42.9 s on two cores for 36 gain runs and 120
+mismatch runs. The next table gives the rows and their worst points.
+
+| row        | figure | limit | points | worst | where | status |
+|------------|--------|-------|--------|-------|-------|--------|
+| ota_gain   | A1 (dB) | at least 70 dB | 3 corners, 3 temperatures, 4 operating points | 76.56 dB | ff, 85 C, 1 nA, gain 0.03 | met on the schematic (stretch) |
+| ota_offset | V(IN) - VC, mean and mean +/- 3 sigma of 40 samples | -8.5 to 8.5 mV | tt at -40, 27 and 85 C, Iin 10 nA, gain 1 | -3.45 mV | tt, -40 C | met on the schematic (stretch) |
+
+### 11.1 Bench
+
+The bench takes the mirror's operating point from its parameters iin and
+gain, which have no defaults. An instance of `mirror_core`, with an ideal
+amplifier holding its IN at VC, gives V(S) and the keeper's current IK.
+Because S sits one VGS of M1 below VC whatever M2 carries, neither depends
+on the gain, and Mo must sink Iin (1 + gain) + IK with its drain at V(S).
+The servo of section 4 then sets G for that current. The operating point is
+found by search, so the run is voided, not read, when one of the checks in
+the next table fails.
+
+| check | limit |
+|-------|-------|
+| iin and gain | given, and above 0 |
+| V(S) of mirror_core | between VSS and VC, which keeps its IN within 7 uV of VC |
+| IK | above 0 |
+| Mo's current against Iin (1 + gain) + IK | within 1e-3 |
+| V(IN) - VC of the OTA | within 10 mV |
+| V(G) | 0.1 to 2.0 V |
+
+The window for G is the first stage's swing taken wide (Y2 sits at 0.08 to
+0.12 V and A2 at 1.8 to 2.1 V over the points), so that a point that loses
+gain near an edge shows as a low figure. `tests/lib_ota_ol.test` runs each
+check just inside and just past its limit on a stand-in: a behavioural
+`mirror_core`, and the real first stage with a source in series with MP1's
+gate, its output moved to a node that a source shifts down to G, and Mo
+replaced by a linear sink. It also runs a missing, a zero and a garbled
+input and a deck without `mirror_ota`, each of which must fail.
+
+The next table gives V(S), K = IK/Iin and V(G) at the points, as the bench
+printed them. V(G) is given at the two ends of Mo's current.
+
+| corner | temp (C) | V(S) at 1 nA (V) | V(S) at 1 uA (V) | K at 1 nA | K at 1 uA | V(G) at 1 nA, 0.03 (V) | V(G) at 1 uA, 30 (V) |
+|--------|----------|-------|-------|-------|-------|-------|-------|
+| tt     | -40      | 0.653 | 0.514 | 1.756 | 1.727 | 0.515 | 1.375 |
+| tt     | 27       | 0.752 | 0.574 | 1.560 | 1.534 | 0.420 | 1.415 |
+| tt     | 85       | 0.843 | 0.631 | 1.461 | 1.435 | 0.326 | 1.462 |
+| ss     | -40      | 0.614 | 0.475 | 1.740 | 1.712 | 0.559 | 1.445 |
+| ss     | 27       | 0.713 | 0.535 | 1.549 | 1.523 | 0.463 | 1.490 |
+| ss     | 85       | 0.805 | 0.593 | 1.452 | 1.427 | 0.368 | 1.541 |
+| ff     | -40      | 0.694 | 0.556 | 1.772 | 1.742 | 0.469 | 1.304 |
+| ff     | 27       | 0.792 | 0.614 | 1.571 | 1.544 | 0.374 | 1.341 |
+| ff     | 85       | 0.884 | 0.671 | 1.471 | 1.444 | 0.281 | 1.384 |
+
+### 11.2 Gain
+
+The row `ota_gain` holds A1 to at least 70 dB at Iin = 1 nA and 1 uA at
+gains 0.03 and 30, at every corner and temperature. The next table gives
+A1 in dB.
+
+| corner | temp (C) | 1 nA, 0.03 | 1 nA, 30 | 1 uA, 0.03 | 1 uA, 30 |
+|--------|----------|------------|----------|------------|----------|
+| tt     | -40      | 90.71      | 90.77    | 91.03      | 91.56    |
+| tt     | 27       | 90.28      | 90.57    | 90.88      | 91.28    |
+| tt     | 85       | 81.79      | 84.65    | 85.10      | 84.92    |
+| ss     | -40      | 91.08      | 91.14    | 91.44      | 91.91    |
+| ss     | 27       | 90.67      | 90.84    | 91.15      | 91.49    |
+| ss     | 85       | 83.84      | 85.10    | 85.36      | 85.07    |
+| ff     | -40      | 90.27      | 90.36    | 90.64      | 91.17    |
+| ff     | 27       | 89.61      | 90.19    | 90.62      | 91.08    |
+| ff     | 85       | 76.56      | 83.60    | 84.80      | 84.71    |
+
+All 36 points meet the row. The least, 76.56 dB at ff, 85 C, 1 nA and gain
+0.03, is 6.56 dB above the limit, at the point where G is lowest (0.281 V).
+The figures agree with section 4 within 0.1 dB.
+
+### 11.3 Offset
+
+The row `ota_offset` reads V(IN) - VC at Iin = 10 nA and gain 1 over 40
+mismatch samples at tt, and holds the mean and the mean +/- 3 sigma to
++/-8.5 mV. The limit is what the trim range (architecture, section 3.4)
+leaves for the OTA. On the shorter, upward side of the range, less the 3
+steps that the sizing package's budget holds back, the least room is
+28 x 0.3666 mV = 10.26 mV at ff, 85 C. Half a step (0.18 mV) of trim residue
+and 3 sigma of M1/M2 (3 x 0.495 mV, from 9.9 mV um over 20 um) leave
+8.60 mV, of which 8.5 mV is kept. The next table gives the figures of the
+run, the mean and sigma being worked out from the two values that signoff
+reports.
+
+| temp (C) | mean (mV) | sigma (mV) | mean - 3 sigma (mV) | mean + 3 sigma (mV) |
+|----------|-----------|------------|---------------------|---------------------|
+| -40      | -0.313    | 1.047      | -3.453              | 2.828               |
+| 27       | -0.309    | 1.033      | -3.409              | 2.791               |
+| 85       | -0.298    | 1.020      | -3.358              | 2.762               |
+
+The samples at 27 C lie between -2.914 and 2.914 mV. The sigma is 13 %
+below that of section 6 and the mean 0.25 mV lower, about one and one and
+a half standard errors of a draw of 40 samples (11 % on the sigma, 0.16 mV
+on the mean), since signoff draws its own seeds. Mismatch runs at tt only, as signoff
+draws samples at the typical corner; section 6 shows the sigma changing by
+less than 4 % over the corners.
+
+### 11.4 Gain against gm and the output resistance
+
+`tests/ota_gain_hand.tcl`, run by `tests/run.sh` in `make test`, runs the
+bench at tt, 1 nA and gain 0.03, at 27 C and 85 C, and compares A1 with gm
+of the input device MP1 times the output resistance at G. The resistance
+is worked out from the small-signal values that the bench prints: each
+cascode gives (gds_c + gds_b + gm_c + gmb_c)/(gds_c gds_b), MP4 over MP2
+upward and MN4 over MN2 downward, and the drain junctions of MP4 and MN4
+(their gjd) are added in parallel, since the channel's gds leaves them
+out. The check fails beyond 10 %. That leaves room for the terms left out
+(the load mirror's own error and the tail's conductance, 0.25 % together
+at 27 C), and fails a factor of 2, a missing body-effect term (about 25 %)
+or, at 85 C, the missing junctions (about 33 %). The next table gives the run of
+`taskset -c 4,5 tclsh tests/ota_gain_hand.tcl` at commit 343eb15.
+
+| temp (C) | R up (Ohm) | R down (Ohm) | junctions (S) | A1 (dB) | gm R (dB) | miss |
+|----------|------------|--------------|---------------|---------|-----------|------|
+| 27       | 1.430e14   | 1.083e12     | 5.58e-15      | 90.281  | 90.260    | +0.25 % |
+| 85       | 1.326e14   | 7.219e11     | 6.76e-13      | 81.787  | 81.780    | +0.08 % |
+
+The n side sets the output resistance, because MN2 has about 0.1 V across
+it. At 85 C the drain junction of MP4, reverse-biased from G to VDD, adds
+about half as much conductance as the two cascodes together, and A1 falls
+by 3.4 dB more than the cascodes alone would give. The same arithmetic on
+the logs of the run of section 11.2 gives the junctions 20 to 53 % of the
+conductance at G at every 85 C point and under 1 % at -40 and 27 C, and
+puts gm times the resistance within 4.3 % of A1 at all 36 points (the
+largest miss at ff, 85 C, 1 nA, gain 0.03). This is the 85 C loss of
+section 4.
