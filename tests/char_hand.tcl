@@ -66,7 +66,7 @@ proc values {text names where} {
             fail "\"$n = value\" is printed [expr {[llength $lines]/2}] times in $where, not once"
         }
         set v [lindex $lines 1]
-        if {![string is double -strict $v] || $v != $v} {
+        if {![isnumber $v]} {
             fail "\"$n = $v\" in $where is not a number"
         }
         set val($n) $v

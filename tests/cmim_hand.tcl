@@ -58,7 +58,7 @@ foreach n {c_a_pf c_b_pf c_total_pf ratio_err_pct abs_ratio_err_pct c_kit_pf tot
         fail "\"$n = value\" is printed [expr {[llength $found] / 2}] times in $dir/run.log, not once"
     }
     set v [lindex $found 1]
-    if {![string is double -strict $v]} { fail "\"$n = $v\" is not a number" }
+    if {![isnumber $v]} { fail "\"$n = $v\" is not a number" }
     set val($n) $v
 }
 
@@ -90,7 +90,7 @@ proc halves {text cell} {
             set c [expr {$m * ($dw * $dl * $::carea + 2 * ($dw + $dl) * $::cperi)}]
             dict set dev "$top $bot" [expr {[get $dev "$top $bot"] + $c}]
         } elseif {[regexp {^C\S+ (\S+) (\S+) (\S+)} $ln -> a b v]} {
-            if {![string is double -strict $v]} { fail "cannot read the value of '$ln'" }
+            if {![isnumber $v]} { fail "cannot read the value of '$ln'" }
             foreach key [list "$a $b" "$b $a"] {
                 dict set cw $key [expr {[get $cw $key] + $v * 1e12}]
             }

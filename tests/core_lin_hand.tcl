@@ -16,7 +16,7 @@ puts $sum
 
 # signoff's summary line: "core_lin tt gain=1.0 temp=27.0: ..., err_pct=X"
 if {![regexp -line {^core_lin tt gain=[^ ]+ temp=[^ ]+:.*\merr_pct=([^ ,]+)} \
-          $sum -> sum_err] || ![string is double -strict $sum_err]} {
+          $sum -> sum_err] || ![isnumber $sum_err]} {
     fail "no err_pct in the summary of signoff sim"
 }
 
@@ -41,7 +41,7 @@ foreach n $need {
         fail "\"$n\" is printed more than once in [lindex $logs 0]"
     }
     set v [lindex $lines 1]
-    if {![string is double -strict $v]} {
+    if {![isnumber $v]} {
         fail "\"$n = $v\" is not a number"
     }
     set val($n) $v

@@ -36,7 +36,7 @@ proc values {text names where} {
             fail "\"$n\" is printed [expr {[llength $hits] / 2}] times in $where, not once"
         }
         set v [lindex $hits 1]
-        if {![string is double -strict $v]} { fail "\"$n = $v\" in $where is not a number" }
+        if {![isnumber $v]} { fail "\"$n = $v\" in $where is not a number" }
         dict set out $n $v
     }
     return $out

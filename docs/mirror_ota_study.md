@@ -274,9 +274,10 @@ command. C_G is taken from the cap_cmim symbol's formula (1.5 fF/um2 and
 - gm_a/C_G follows IBIAS directly. IBIAS = 1 uA is this study's choice, and
   it must stay below about 2 uA for the loop arithmetic's 45 degrees.
 - The loop break at the OTA's input leaves the input pair's gate capacitance
-  off IN. It is tens of fF against about 1.5 pF at IN, so the error in the
-  IN pole is a few percent. A Tian probe between SO and S (issue 9, item 5)
-  was not built here.
+  off IN. The whole mirror's operating point gives 127 fF for it, 8 % of
+  the 1.615 pF at IN (*mirror*, section 4.2), so the study's IN pole is
+  about 8 % high. The Tian probe between SO and S is in the `loop` bench of
+  the whole mirror, not in this study.
 - The tail slews C_G at 2.1 nA/10 pF, about 0.2 V/ms. Steps, start-up and
   settling were not simulated.
 - The study's offset samples use seeds 1 to 40 at every corner. No layout,
