@@ -26,7 +26,7 @@ Iinm  0    MIN  dc {iin}
 Voutm MOUT 0 dc 1.2
 Vg2m  MVG2 0 dc 1.2
 Vddk  VDDK 0 dc {vdd}
-Eamp  MS   SOFF VC MIN 1e5
+Eamp  MS   SOFF VC MIN 1e3
 Voff  SOFF 0 dc 0.7
 Xcore MIN MOUT MVG2 VC VDDK MS VSS mirror_core
 
@@ -84,8 +84,9 @@ setplot $work
 let vs = {$last}.ms
 let ik = -{$last}.vddk#branch
 destroy $last
-* With a gain of 1e5 the ideal loop keeps IN within 7 uV of VC while S
-* lies between VSS and VC.
+* With a gain of 1e3 the ideal loop keeps IN within 0.7 mV of VC while S
+* lies between VSS and VC. At 1e5 the op failed with the extracted
+* mirror_core at 12 of the 36 points.
 if vs <= 0 | vs >= 1.2 | ik <= 0
   echo "Error: ota_ol: the ideal loop does not hold mirror_core at its point (S" $&vs "V, IK" $&ik "A)"
   quit 1

@@ -48,10 +48,13 @@ set defaults [dict create iin 1e-9 gain 0.03 \
     sc_vt 0.4 sc_nut 0.035 sc_i0 100e-9 sc_k 1.5 \
     tb_vos 0 tb_gshift 0 tb_vg 0.4 tb_gmo 1e-7 tb_momax 1]
 
-# V(S), Mo's current and V(G) by hand for the parameters P
+# V(S), Mo's current and V(G) by hand for the parameters P, with the
+# deck's ideal amplifier of gain 1e3 driving S from 0.7 V
 proc hand {p} {
     dict with p {}
-    set vs  [expr {$::vc - $sc_vt - $sc_nut*log($iin/$sc_i0)}]
+    set amp 1e3
+    set vgs [expr {$sc_vt + $sc_nut*log($iin/$sc_i0)}]
+    set vs  [expr {($::vc - $vgs + 0.7/$amp)/(1 + 1/$amp)}]
     set imo [expr {$iin*(1 + $gain + $sc_k)}]
     return [dict create vs $vs imo $imo vg [expr {$tb_vg + $imo/$tb_gmo}]]
 }
@@ -175,17 +178,18 @@ proc s_at {name vs} {
     bench_run $name [list sc_vt $vt]
 }
 
-# The ideal amplifier leaves IN (0.7 V - V(S))/1e5 off VC, 7 uV at S = 0.
+# The ideal amplifier leaves IN (0.7 V - V(S))/1e3 off VC, 0.7 mV at S = 0,
+# and S follows IN, so V(S) is read to 1 mV here.
 test ota-ol-s-low "V(S) 5 mV above VSS passes, 5 mV below voids" -body {
     set ok [s_at s_low_ok 0.005]
     set off [s_at s_low_off -0.005]
-    list [expr {abs([figure $ok vs] - 0.005) < 1e-5}] {*}[voided $off "does not hold mirror_core"]
+    list [expr {abs([figure $ok vs] - 0.005) < 1e-3}] {*}[voided $off "does not hold mirror_core"]
 } -result {1 0 1 1}
 
 test ota-ol-s-high "V(S) 5 mV below VC passes, 5 mV above voids" -body {
     set ok [s_at s_high_ok 1.195]
     set off [s_at s_high_off 1.205]
-    list [near [figure $ok vs] 1.195 1e-5] {*}[voided $off "does not hold mirror_core"]
+    list [near [figure $ok vs] 1.195 1e-3] {*}[voided $off "does not hold mirror_core"]
 } -result {1 0 1 1}
 
 test ota-ol-keeper "a keeper that sources current passes, one that sinks voids" -body {
