@@ -299,6 +299,17 @@ mismatch runs. The next table gives the rows and their worst points.
 | ota_gain   | A1 (dB) | at least 70 dB | 3 corners, 3 temperatures, 4 operating points | 76.56 dB | ff, 85 C, 1 nA, gain 0.03 | met on the schematic (stretch) |
 | ota_offset | V(IN) - VC, mean and mean +/- 3 sigma of 40 samples | -8.5 to 8.5 mV | tt at -40, 27 and 85 C, Iin 10 nA, gain 1 | -3.45 mV | tt, -40 C | met on the schematic (stretch) |
 
+Under `signoff run` the bench's `mirror_core` is the extracted one, because
+that cell has a layout. There the operating point failed at 12 of the 36
+gain points and 23 of the 120 samples (run `signoff run
+signoff/mirror.toml` at commit 4be4031), with the ideal amplifier's gain at
+1e5. From commit 13d8429 that gain is 1e3, and
+`taskset -c 4,5,6,7 signoff sim signoff/mirror.toml ota_ol -j 4`
+(extracted `mirror_core`, 108 s on four cores) measured every run: A1 from
+76.58 to 91.90 dB, least at ff, 85 C, 1 nA, gain 0.03, and the offset's
+mean +/- 3 sigma from -3.31 to 3.56 mV (tt, -40 C at both ends). The
+tables below are those of the schematic run at 343eb15.
+
 ### 11.1 Bench
 
 The bench takes the mirror's operating point from its parameters iin and
@@ -313,7 +324,7 @@ the next table fails.
 | check | limit |
 |-------|-------|
 | iin and gain | given, and above 0 |
-| V(S) of mirror_core | between VSS and VC, which keeps its IN within 7 uV of VC |
+| V(S) of mirror_core | between VSS and VC, which keeps its IN within 0.7 mV of VC |
 | IK | above 0 |
 | Mo's current against Iin (1 + gain) + IK | within 1e-3 |
 | V(IN) - VC of the OTA | within 10 mV |
