@@ -6,8 +6,9 @@ step: peak V(IN) and dip of Io of mirror for Iin steps and at power-up
 
 * defaults for a run by hand
 * signoff supplies the models, .temp and vdd, and the row's case.
-* case 1: Iin 10 nA to 100 nA, case 2: 1 nA to 1 uA, case 3: VDD ramps
-* from 0 with iup flowing. VG2C is set for the gain at the lower Iin. The
+* case 1: Iin 10 nA to 100 nA, case 2: 1 nA to 1 uA, case 3: VDD, T5 and
+* the bias current ramp from 0 in tramp, from the op at VDD = 0 in which
+* iup already flows. VG2C is set for the gain at the lower Iin. The
 * transient starts at VG2C = VC, the cold start that the search checked,
 * and VG2C ramps to its value by tpre, so that the step at tdel starts
 * from the searched point (a cold op at that VG2C can be a false one).
@@ -16,11 +17,16 @@ step: peak V(IN) and dip of Io of mirror for Iin steps and at power-up
 .param gain=1.0
 .param iup=1e-6
 .param tpre=1m
-.param tdel=3m
+.param tdel=6m
 .param trise=1n
 .param tramp=100u
-.param tstop=20m
-.param steps=2000
+.param tstop=26m
+.param steps=2600
+
+* Tolerances of the common fixture. At ngspice's defaults the op and the
+* transient differ by 0.9 % in Io at 0.1 nA and 85 C, and the clamp's
+* plateau overshoots by up to 26 mV.
+.options reltol=1e-5 abstol=1e-15 vntol=1e-8 gmin=1e-15
 
 * ---- supplies and references ------------------------------------------------
 Vdd   VDD   0 dc {vdd} pwl(0 {case == 3 ? 0 : vdd} {tramp} {vdd})
@@ -28,7 +34,7 @@ Vss   VSS   0 dc 0
 Vc    VC    0 dc 1.2
 Vout  OUT   0 dc 1.2
 Vg2c  VG2C  0 dc 1.2 pwl(0 1.2 {tpre} 1.2)
-Ib    VDD   IBIAS dc 1u
+Ib    VDD   IBIAS dc 1u pwl(0 {case == 3 ? 0 : 1u} {tramp} 1u)
 
 * ---- trim code 32 -----------------------------------------------------------
 VT0   T0    0 dc 0
@@ -112,16 +118,11 @@ else
 end
 
 * ---- transient --------------------------------------------------------------
-* The power-up starts from every node at 0 V.
 let tstop = @vptstop[dc]
 let tmax = tstop/@vpsteps[dc]
 set tstop = $&tstop
 set tmax = $&tmax
-if step_case = 3
-  tran $tmax $tstop 0 $tmax uic
-else
-  tran $tmax $tstop 0 $tmax
-end
+tran $tmax $tstop 0 $tmax
 set tran = $curplot
 setplot $work
 let tn = length({$tran}.time)

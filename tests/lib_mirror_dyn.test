@@ -221,14 +221,14 @@ test mirror-step-clamp {step: the clamp's plateau and a full dip} -body {
          [expr {abs([dict get $g io_dip_pct] - 100) < 0.01}]
 } -result {1 1}
 
-# At power-up IN charges at 1 V/us into the clamp while Mo is still off;
-# the first stage starts to draw IN back before the plateau is reached,
-# so only a band below the plateau is known.
-test mirror-step-power-up {step: power-up peak at or just below the clamp plateau} -body {
+# The power-up starts from the op at VDD = 0, where the first stage is off
+# and Mo carries almost nothing, so the clamp takes the whole 1 uA and IN
+# starts on the clamp's plateau; the first stage then draws it down.
+test mirror-step-power-up {step: power-up peak on the clamp plateau} -body {
     set g [run_bench step_case3 step {islew 1e-8} {case 3 gain 1.0 tstop 2m steps 100000}]
     set peak [expr {2.2 + 0.01*log(exp(1e-6/1e-7) - 1)}]
     set v [dict get $g vin_peak_v]
-    list [expr {$v < $peak + 1e-3 && $v > $peak - 20e-3}] [dict exists $g io_dip_pct]
+    list [expr {abs($v - $peak) < 1e-3}] [dict exists $g io_dip_pct]
 } -result {1 0}
 
 test mirror-step-pre-phase {step: a loop that has not reached the searched point at the step voids} -body {
