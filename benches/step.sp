@@ -25,8 +25,10 @@ step: peak V(IN) and dip of Io of mirror for Iin steps and at power-up
 
 * Tolerances of the common fixture. At ngspice's defaults the op and the
 * transient differ by 0.9 % in Io at 0.1 nA and 85 C, and the clamp's
-* plateau overshoots by up to 26 mV.
-.options reltol=1e-5 abstol=1e-15 vntol=1e-8 gmin=1e-15
+* plateau overshoots by up to 26 mV. Gear integration, because the
+* trapezoidal rule leaves Io ringing by up to 60 pA after the edge, which
+* the dip would read.
+.options reltol=1e-5 abstol=1e-15 vntol=1e-8 gmin=1e-15 method=gear
 
 * ---- supplies and references ------------------------------------------------
 Vdd   VDD   0 dc {vdd} pwl(0 {case == 3 ? 0 : vdd} {tramp} {vdd})
