@@ -64,8 +64,40 @@ then 52 pA (section 4).
 MCL is off at V(IN) = VC (VSG = 0) and turns on when IN rises about one
 threshold above VC, which is the case after a fast upward step of Iin or
 at power-up, when the OTA cannot yet pull S down. Its bulk is on VDD, so
-the source junction is reverse biased by VDD - VC. The step and power-up
-transients that show the clamp holding IN below 3.3 V were not run here.
+the source junction is reverse biased by VDD - VC.
+
+The bench `benches/step.sp` steps Iin up in 1 ns from 10 nA to 100 nA
+(case 1) and from 1 nA to 1 uA (case 2), with VG2C set for the gain at the
+lower Iin. In case 3 it ramps VDD, T5 and IBIAS from 0 in 100 us, starting
+from the operating point at VDD = 0 with 1 uA already flowing into IN. Its
+rows step_vin_peak (3.3 V, the devices' rating) and step_io_dip (1 %) ran
+at gains 0.1 and 10 at the nine points with
+`taskset -c 2,3 signoff sim signoff/mirror.toml step -j 2 --schematic` on
+commit b7065c4 (54 runs of about 9 to 15 s each). Gain 0.1 is the worst
+for both figures, because Mo carries the least current when Iin steps up.
+The worst figure of each case is given in the following table.
+
+| case | peak V(IN) | where | dip of Io | where |
+|------|------------|-------|-----------|-------|
+| 1, 10 nA to 100 nA | 2.3619 V | ss, -40 C, gain 0.1 | 99.999 %, missed | ss, -40 C, gain 0.1 |
+| 2, 1 nA to 1 uA | 2.5087 V | ss, -40 C, gain 0.1 | 3097 %, missed | ff, -40 C, gain 0.1 |
+| 3, power-up | 2.5090 V | ss, -40 C, either gain | not measured | |
+
+Every peak stays at least 0.79 V below the rating. The dip misses its
+limit at all 36 points, so an upward step does cut Io off. The first
+stage's tail of a few nA slews G at about 0.2 V/ms, so Mo keeps about the
+current it carried before the step. The rest of Iin charges IN into the
+clamp and S follows IN above OUT. At tt, 27 C and gain 0.1, S rises to
+1.5 V (case 1) and 1.7 V (case 2), M2 is left with about 0.1 pA, and Io
+stays below 99 % of its start for 0.36 ms and 1.4 ms. At gain 10
+in case 1 Mo already carries 110 nA, so IN stays below 1.35 V, and Io
+still falls by 74 to 76 %. A dip above 100 % is a current out of OUT. In
+case 2 it is a displacement current of up to 3.1 nA, about 10 ns long, at
+the 1 ns edge of Iin. The same deck run by hand at tt, 27 C with a slower
+edge gave 1.3 nA for 10 ns and 0.17 nA for 1 us. Halving the time step
+(the same command with `--corner tt,ss --at temp=-40,27 --at case=1,2,3
+--at gain=0.1 --at steps=5200`) moved no figure by more than 2e-6 of its
+value.
 
 Its leakage at V(IN) = VC counts against the linearity budget at gain 0.1
 and Iin = 1 nA, where 1 % of the input is 10 pA. The bench
@@ -231,8 +263,6 @@ point at tt, 27 C and the clamp at the nine points.
 
 ## 8. Not checked here
 
-- The step bench was not run on the mirror, so the clamp's action on a
-  step and at power-up is not shown.
 - The operating point runs only at Iin = 10 nA and gain near 1.
 - The op converges by its node sets and the default tolerances only.
   A warm start from the code-32 solution (all node voltages as node sets)
