@@ -18,12 +18,21 @@ Second review of the plan
    rise tenfold. No binding row sees it: the clamp row is DC and settling is
    a stretch row.
 
-   Held by reading the plan and the specification; not simulated here,
-   because the OTA and the whole mirror are not built yet (the core alone
-   with an ideal amplifier cannot slew). What the project did: the rule is
-   in the mirror's description (README: a low-leakage clamp at IN, such as
-   a PMOS with source on IN, gate on VC and drain on VSS, its leakage
-   counted in the linearity budget, peak V(IN) printed for upward steps and
-   power-up with Iin flowing), and the case is on the pending list in the
-   row ``r1:mirror:schematic``, which stays open until the schematic holds
-   the clamp and the step bench shows IN held.
+   Held by reading the plan and the specification, and answered by a run
+   on the schematic of the whole mirror (*mirror*, section 3). The mirror
+   holds the clamp MCL, an sg13_hv_pmos of 1/1 um with its source on IN,
+   gate on VC, drain on VSS and bulk on VDD. Its leakage at V(IN) = VC is
+   at most 0.21 pA (ff, 85 C) against the 10 pA that 1 % of a 1 nA input
+   allows at gain 0.1. The step bench, run with
+   ``signoff sim signoff/mirror.toml step --schematic`` at b7065c4 over the
+   nine corner and temperature points at gains 0.1 and 10, gives a peak
+   V(IN) of 2.362 V for 10 to 100 nA, 2.509 V for 1 nA to 1 uA and
+   2.509 V at power-up with 1 uA flowing, each at ss, -40 C, so IN stays
+   inside the 3.3 V rating.
+
+   Io is still cut off. With a 1 ns edge the dip of Io below its start
+   misses its 1 % limit at all 36 points (99.999 % for 10 to 100 nA at
+   ss, -40 C, gain 0.1), because Mo keeps its pre-step current while the
+   first stage slews G, and S follows IN above OUT. The row
+   ``step_io_dip`` records it, and ``r1:mirror:schematic`` in the pending
+   list stays open on it.

@@ -104,7 +104,7 @@ and Iin = 1 nA, where 1 % of the input is 10 pA. The bench
 `benches/clamp_leak.sp` holds the clamp line taken from the mirror's
 netlist with IN and VC at 1.2 V, its drain at 0 V and its bulk at 3.3 V.
 The next table gives the net current drawn from IN (ileak, negative when
-the clamp feeds IN) and the drain current, from run R1 (section 6).
+the clamp feeds IN) and the drain current, from run R1 (section 7).
 
 | corner | temp (C) | ileak (A) | drain (A) |
 |--------|----------|-----------|-----------|
@@ -307,44 +307,66 @@ monotonic.
 The cell is listed in `signoff/mirror.toml` with no layout yet, so each
 locked row runs on the schematic at tt, ss and ff, each at -40, 27 and
 85 C, and stays on the pending list until the layout exists. The figures
-below come from one run, `taskset -c 0-7 signoff run signoff/mirror.toml`
-on the content of 1b1b447 (313 s of simulation on 8 cores). The clamp row
-was judged there before its bench declared `dev_mv` as printed in mV. A
-void point is one where ngspice's operating-point fallback failed or left
-an error line, which voids the run. The following table gives each row.
+below come from run R3 (section 7), in which every run of every row gave
+a value. The following table gives each locked row.
 
-| row | limit | points measured | worst | where |
-|---|---|---|---|---|
-| linearity_low (gain 0.1) | 1 % | 7 of 9 | 0.363 % | ff, 85 C |
-| linearity_unity (gain 1) | 1 % | 9 of 9 | 0.0316 % | ff, 85 C |
-| linearity_high (gain 10) | 1 % | 8 of 9 | 0.610 % | ss, -40 C |
-| tuning_span | 0.5 V | 7 of 9 | 0.270 V | ss, 85 C |
-| input_clamp | 10 mV | 9 of 9 | 0.046 mV | ff, 85 C |
-| phase_margin_1n | 45 deg | 27 of 27 | 66.4 deg | ff, 85 C, gain 0.1 |
-| phase_margin_1u | 45 deg | 27 of 27 | 89.5 deg | ff, 85 C, gain 0.1 |
-| phase_margin_tuning_ends | 45 deg | 18 of 18 | 86.1 deg | ff, 85 C, gain 0.03 |
-| quiescent | 10 uA | 7 of 9 | 4.79 uA | ff, -40 C |
-| settling (stretch) | 10 us | 9 of 9 | 3027 us, missed | ss, 85 C |
-| phase_margin_wide (stretch) | 45 deg | 18 of 18 | 29.2 deg, missed | ff, 27 C, 100 pA |
+| row | limit | points | worst | where | state |
+|---|---|---|---|---|---|
+| linearity_low (gain 0.1) | 1 % | 9 | 0.363 % | ff, 85 C | met |
+| linearity_unity (gain 1) | 1 % | 9 | 0.0316 % | ff, 85 C | met |
+| linearity_high (gain 10) | 1 % | 9 | 0.610 % | ss, -40 C | met |
+| tuning_span | 0.5 V | 9 | 0.270 V | ss, 85 C | met |
+| input_clamp | 10 mV | 9 | 0.046 mV | ff, 85 C | met |
+| phase_margin_1n | 45 deg | 27 | 66.4 deg | ff, 85 C, gain 0.1 | met |
+| phase_margin_1u | 45 deg | 27 | 89.5 deg | ff, 85 C, gain 0.1 | met |
+| phase_margin_tuning_ends | 45 deg | 18 | 86.1 deg | ff, 85 C, gain 0.03 | met |
+| quiescent | 10 uA | 9 | 4.79 uA | ff, -40 C | met |
+| settling (stretch) | 10 us | 9 | 3027 us | ss, 85 C | missed |
+| phase_margin_wide (stretch) | 45 deg | 18 | 29.2 deg | ff, 27 C, 100 pA | missed |
+| linearity_unity_wide (stretch) | 1 % | 9 | 0.253 % | ff, 85 C | met |
+| tuning_six_decades (stretch) | 1 V | 9 | 0.546 V | ss, 85 C | met |
 
-The void points are linearity at gain 0.1 (ss and tt at -40 C), at gain 10
-(tt, 27 C), and tuning and quiescent current at tt, 27 and 85 C; the five-
-decade linearity stretch row voids at five points. The six-decade tuning
-bench `tune6` is not listed yet: at tt, -40 C its run stayed in ngspice's
-transient operating-point fallback for minutes. The trim rows wait for the
-trim search. Settling is slew-limited by the first stage's few-nA tail, as
-planned; the margin at 100 pA is that of a loop whose pole at IN falls ten
-times lower than at 1 nA.
+The trim rows wait for the trim search. Settling is slew-limited by the
+first stage's few-nA tail, as planned. The margin at 100 pA is that of a
+loop whose pole at IN falls ten times lower than at 1 nA.
+
+The project's own rows are listed in the next table. They are stretch rows
+while their cell has no layout, because every row of a cell without one
+fails, and they are binding from the layout on. The rows of `mirror_ota`
+are described in *mirror_ota: first design study*, section 11.
+
+| row | cell | limit | points | worst | where | state |
+|---|---|---|---|---|---|---|
+| step_vin_peak | mirror | 3.3 V | 54 | 2.509 V | ss, -40 C, power-up, gain 0.1 | met |
+| step_io_dip | mirror | 1 % | 36 | 3097 % | ff, -40 C, 1 nA to 1 uA, gain 0.1 | missed |
+| ota_gain | mirror_ota | 70 dB | 36 | 76.58 dB | ff, 85 C, 1 nA, gain 0.03 | met |
+| ota_offset | mirror_ota | -8.5 to 8.5 mV | 3 x 40 samples | -3.31 and 3.56 mV | tt, -40 C | met |
+
+The dip misses at every point, so an upward step with a 1 ns edge cuts Io
+off (section 3). The miss is kept open under `r1:mirror:schematic` in the
+pending list. The best case is 74.2 % (ff, -40 C, 10 nA to 100 nA, gain
+10).
+
+Until commit a0ee5e6 the mirror's fixture ran at reltol 1e-6, abstol
+1e-16 and vntol 1e-9. There ngspice's Newton iteration stalled at some
+points of lin, tune, iq and the wide linearity row, the op fallback
+failed, and nine runs were void (signoff run at 1b1b447). At reltol 1e-5,
+abstol 1e-15 and vntol 1e-8 every run converges. Where both sets ran, the
+worst figures agree to three digits (0.363 % and 0.610 % for linearity at
+gains 0.1 and 10), and linearity at tt, 27 C, gain 0.1 moved from
+0.06179 % to 0.06185 %. The six-decade tuning bench, which stayed in the
+op fallback for minutes at tt, -40 C before, now runs in seconds.
 
 ## 7. Runs and tests
 
-The runs behind the figures are listed in the following table. Both ran
+The runs behind the figures are listed in the following table. They ran
 with ngspice-45 and xschem 3.4.7, one thread an ngspice run.
 
 | run | command | commit |
 |-----|---------|--------|
 | R1 | `taskset -c 0,1 tclsh tests/lib_mirror_top.test` | afc4b2a |
 | R2 | `taskset -c 0,1 tclsh benches/mirror_op.tcl mismatch tt 27 40` | afc4b2a |
+| R3 | `taskset -c 0-5 signoff run signoff/mirror.toml -j 6` (421 s on 6 cores) | 8f6e24e |
 
 `tests/lib_mirror_top.test` (37 tests, about 6 s) netlists the mirror into
 build/mirror_top and checks its ports, its instances and their nodes, the
@@ -357,13 +379,26 @@ point at tt, 27 C and the clamp at the nine points.
 
 ## 8. Not checked here
 
-- The operating point runs only at Iin = 10 nA and gain near 1.
+- The operating point bench runs only at Iin = 10 nA and gain near 1.
 - The op converges by its node sets and the default tolerances only.
   A warm start from the code-32 solution (all node voltages as node sets)
   was not tried, and a point that lands on a false solution is refused,
   not retried.
-- The Makefile's rule netlists the mirror when `mirror.sch` or `mirror.sym`
-  change, not when a sub-circuit does.
 - The p cascode bias PC sits at 1.47 V at tt, 27 C, and L64 must stay
-  below about PC plus a threshold. With VG2C moved by 0.25 V this holds
-  at the points run, but VG2C was only run at 1.2 V.
+  below about PC plus a threshold. The tune and tune6 benches move VG2C
+  by up to 0.27 V and the rows hold, but the bias was not checked at the
+  ends of the trim range.
+- The loop and settle benches search their operating point at ngspice's
+  default tolerances (abstol 1 pA), which is about 1 % of Io at 100 pA.
+  The step bench found a 0.9 % disagreement of op and transient at such a
+  current with those tolerances; the two benches were not checked for it.
+- During the searches of lin, tune, iq, clamp and loop, the rppd model
+  warns that a terminal exceeds its vmax of 9.9e9 V. These are Newton
+  iterates of the op fallback, not the solution, which the benches check.
+- The extraction of `mirror_core` that signoff makes in run R3 (Magic,
+  for the core's own row and for the point of `ota_ol`) puts S's whole drawn
+  diffusion, 376.5 um2 in Magic's node record, on the source of one dummy
+  and also 2 um2 on each device terminal on S, 656.5 um2 in all. IN, OUT
+  and VDD carry 80 um2 each against 73.5, 60.7 and 57.6 um2 drawn. The
+  junctions are overstated, which lowers the margin and errs on the safe
+  side. The whole mirror has not been extracted yet.
