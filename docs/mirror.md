@@ -367,3 +367,213 @@ point at tt, 27 C and the clamp at the nine points.
 - The p cascode bias PC sits at 1.47 V at tt, 27 C, and L64 must stay
   below about PC plus a threshold. With VG2C moved by 0.25 V this holds
   at the points run, but VG2C was only run at 1.2 V.
+
+## 9. Io on upward steps
+
+The `step` rows of section 3 show Io cut off for about 0.36 ms (case 1)
+and 1.4 ms (case 2) after a 1 ns step of Iin at tt, 27 C and gain 0.1.
+Mo keeps its current until the first stage has slewed G, so the extra
+input current charges IN, S follows IN, and M2 loses its gate drive. This
+section measures the dip against the edge time and tries changes of the
+circuit on scratch netlists. No change was made to the schematics.
+
+The study driver `study/step_study.tcl` composes the `step`, `loop` and
+`lin` benches with the kit's models and a netlist built from
+`build/netlist/mirror.spice` with its edits applied. It writes Io, V(IN),
+V(S) and V(G) of the transient and reads from them the dip and the time
+that Io stays below 99 % of its start. Its tests are
+`tests/lib_step_study.test` (part of `make test`). All runs below used
+ngspice-45 on the driver of commit d4340d6 (a few early runs on drafts of
+it that differ only in the list of variants), one core each, in the form
+`taskset -c 6 tclsh study/step_study.tcl edges VARIANT CORNER TEMP CASE GAIN`,
+`... step VARIANT CORNER TEMP CASE GAIN TRISE [tdel=.. tstop=..]`,
+`... loop VARIANT CORNER TEMP IIN GAIN g` and
+`... lin VARIANT CORNER TEMP GAIN`. The driver's dip equals the bench's
+`io_dip_pct` at every run, and for the design as drawn it equals the
+figure of `signoff sim signoff/mirror.toml step --schematic --corner tt
+--at temp=27 --at case=1 --at gain=0.1 --at trise=1n` (99.98582 %).
+
+### 9.1 Dip against the edge time
+
+Case 1 (10 nA to 100 nA) at gain 0.1 was run at tt, 27 C and at ss,
+-40 C, the worst point of case 1 in section 3, with
+`edges base tt 27 1 0.1` and `edges base ss -40 1 0.1` (edges of 30 ms
+and longer with the list `3e-2,1e-1,3e-1` as the sixth argument, and a run
+that ends 10 ms after the edge). The results are listed in the following
+table.
+
+| edge time | dip, tt 27 C | below 99 %, tt 27 C | dip, ss -40 C | below 99 %, ss -40 C |
+|-----------|--------------|---------------------|---------------|----------------------|
+| 1 ns      | 99.986 %     | 0.363 ms            | 99.999 %      | 0.326 ms             |
+| 1 us      | 99.987 %     | 0.363 ms            | 99.999 %      | 0.326 ms             |
+| 10 us     | 99.986 %     | 0.366 ms            | 99.999 %      | 0.328 ms             |
+| 100 us    | 99.991 %     | 0.377 ms            | 100.002 %     | 0.339 ms             |
+| 1 ms      | 37.33 %      | 0.312 ms            | 28.83 %       | 0.271 ms             |
+| 10 ms     | 3.320 %      | 0.224 ms            | 2.567 %       | 0.179 ms             |
+| 30 ms     | 1.099 %      | 0.079 ms            | 0.858 %       | 0                    |
+| 100 ms    | 0.335 %      | 0                   | 0.270 %       | 0                    |
+| 300 ms    | 0.118 %      | 0                   | 0.102 %       | 0                    |
+
+Every edge up to 10 ms dips past 1 %, so the slowest of the six asked
+for (1 ns to 10 ms) that still misses is 10 ms. From 10 ms on, the dip
+falls as 1/trise (dip times trise is 0.033 % s at tt and 0.026 % s at ss),
+which puts the 1 % edge at about 33 ms at tt, 27 C and 26 ms at ss,
+-40 C.
+
+Up to 100 us the edge is faster than G can follow. The pair of the first
+stage gets 2 nA of MT's 4 nA (MB6's bias branch takes the rest), so G
+slews at 2 nA / 10 pF = 0.2 V/ms, and the run reads 0.19 to 0.20 V/ms.
+For Io to recover, Mo must carry I1 + I2 + IK = 116.6 nA instead of
+26.6 nA, so G must rise by n_o UT ln(116.6/26.6) = 52 mV, which takes
+0.26 ms. The run reads 0.36 ms and a rise of 73 mV of G. The rest was not
+traced.
+
+From 10 ms on, the loop is linear. With the caps at IN and S left out,
+Mo follows (1 + A + K) Iin with a first-order lag of tau = 1/wc, where
+wc = (gm_a/C_G) ((1 + A + K)/(A + K)) (n1/n_o) = 3039 x 1.604 x 0.912
+= 4447 rad/s (section 4.2 values, tau = 0.225 ms). Io falls while Mo
+lags I1 by more than I2 + IK = (A + K) Iin. For a ramp of rate r, the lag
+in excess of that peaks at 0.47 tau after the start of the ramp at
+0.218 r tau, so the dip is 0.218 x 90 nA x tau / (trise x 16.57 nA)
+= 0.027 % s / trise. This puts the 1 % edge at 27 ms. The simulation
+gives 0.033 % s at tt, 27 C, 20 % above the hand figure. The hand figure
+leaves out the IN pole.
+
+### 9.2 Changes tried
+
+Three changes were tried, each on a scratch netlist, and change (c) was
+refined in three steps. They are listed in the following table with the
+driver's variant names.
+
+| variant | change |
+|---------|--------|
+| (a) `boost` | clamp MCL's drain moved from VSS to G, so that the current the clamp takes from IN slews G |
+| (b) `ff20p` | 20 pF of cap_cmim (115.4/115.4 um) from IN to G |
+| (c) `cg_in` | bottom plate of C_G moved from VSS to IN, so that G follows IN through the existing 10 pF |
+| `cg_in_mo` | (c), and Mo widened from 4/4 um to 40/4 um (ng = 4) so that it stays in weak inversion up to 1 uA |
+| `cg_in_mo_vg2` | the above, and 2 pF of cap_cmim (36.5/36.5 um) from VG2 to VSS |
+| `cg_in_mo_vg2_t1` | the above, and MT 3/10 um with m = 1, which leaves the pair about 1 nA instead of 2 nA |
+
+The dip at tt, 27 C, gain 0.1 and a 1 ns edge, and the margin at
+Iin = 1 nA and gain 0.1, are listed in the following table. The loop is
+broken at the first stage's output (MP4 and MN4 drain into a new
+net GO, and the probe joins GO to G), because with a capacitor between G
+and IN not every loop passes through SO. For the drawn design the margin
+read there equals the bench's at SO to 0.001 degrees.
+
+| variant | case 1 dip | below 99 % | case 2 dip | below 99 % | PM ff 85 C | PM ss 85 C | fu ff 85 C |
+|---------|------------|------------|------------|------------|------------|------------|------------|
+| as drawn | 99.986 % | 0.363 ms | 2830 % | 1.42 ms | 66.40 deg | 69.89 deg | 610 Hz |
+| (a) boost | 99.987 % | 0.108 ms | 2830 % | 0.024 ms | 66.40 deg (2) | 69.89 deg (2) | 610 Hz |
+| (b) ff20p | 39.75 % (1) | 0.257 ms | 542 % | 2.05 ms | 46.06 deg | 47.04 deg | 130 Hz |
+| (c) cg_in | 25.77 % | 0.37 us | 2818 % | 0.355 ms | 42.78 deg | 44.61 deg | 356 Hz |
+| cg_in_mo | 24.82 % | 0.32 us | 2700 % | 0.041 ms | 42.60 deg | 44.20 deg | 347 Hz |
+| cg_in_mo_vg2 | 6.18 % | 0.38 us | 671 % | 0.041 ms | 42.60 deg | 44.20 deg | 347 Hz |
+| cg_in_mo_vg2_t1 | 6.18 % (1) | 0.38 us | 671 % | 0.088 ms | 68.76 deg | 69.42 deg | 134 Hz |
+
+(1) Run with tdel=12e-3 and tstop=32e-3 (ff20p) or tstop=40e-3 (the last
+variant), because the slower loop has not settled from the VG2C ramp by
+6 ms, and the bench refuses the step there.
+(2) Read at SO, where the clamp's drain forms no second loop in the small
+signal.
+
+Change (a) leaves the margin as it is and shortens the cut-off by 3.4
+times (case 1) and 58 times (case 2). It does not change the depth,
+because the clamp conducts only when IN is about a threshold above VC,
+long after S has risen. Change (b) lets G follow IN by 20/30 of its rise,
+a little less than case 1 needs, and slows the integrator, which now
+charges 30 pF. Change (c) moves G with IN at once. S then rises by only
+1 mV in case 1 (0.94 mV with all three refinements) and Io stays below
+99 % for less than 0.4 us instead of 0.36 ms.
+
+With the cap between G and IN the loop has a zero in the right half
+plane. Broken at the first stage's output, the return ratio is
+T = gm_a (beta gm_o - s C)/(s C (s C_IN + g_IN + beta gm_o)), with
+beta = 1/(1 + A + K) = 0.376 and g_IN = gm1 (A + K)/(1 + A + K) = 19.3 nS,
+because the first stage's own output current reaches IN through C. The
+zero lies at beta gm_o/C = 2816 rad/s (448 Hz) at 1 nA and the crossover
+at gm_a/(g_IN + beta gm_o) = 0.64 of it, which costs about 33 degrees.
+The margin of (c) misses 45 degrees at ff and ss, 85 C (and reads 44.9
+degrees at tt, 27 C). Halving the
+pair's current halves that ratio. By hand that gives 143 Hz and 71
+degrees at tt, 27 C, and the run gives 138 Hz and 70.3 degrees. For (c)
+alone the hand figures (287 Hz, 54 degrees) miss the run (373 Hz, 44.9
+degrees) by 23 % and 9 degrees. The hand form leaves out C_S and the
+first stage's inner poles.
+
+The last variant at further points is listed in the following table.
+Its steps ran at tt, 27 C with tdel=12e-3 tstop=40e-3.
+
+| figure | as drawn | cg_in_mo_vg2_t1 |
+|--------|----------|-----------------|
+| dip, case 1, gain 10 | 75.45 %, 0.165 ms below | 0.734 %, met |
+| dip, case 2, gain 10 | 99.999 %, 1.16 ms below | 25.67 %, 0.21 us below |
+| PM, 1 nA, gain 1 and 10, ff 85 C | | 70.37 and 73.03 deg |
+| PM, 1 uA, gain 0.1, ff 85 C | | 89.49 deg |
+| PM, 10 nA, gain 0.03 and 30, ff 85 C | | 87.36 and 87.92 deg |
+| PM, 1 nA, gain 0.1, ss -40 C | | 72.15 deg |
+| PM, 100 pA, gain 1, ff 85 C | 29.41 deg | -67.0 deg |
+| PM, 100 pA, gain 1, tt 27 C | 30.86 deg | -71.6 deg |
+| linearity, gain 0.1, ff 85 C | 0.363 % | 0.437 % |
+| linearity, gain 0.1, ss -40 C | 0.048 % | 0.053 % |
+
+Without the halved pair (`cg_in_mo_vg2`) the linearity was 0.456 % and
+0.049 % at the same points. The capacitors do not act at DC, so the cost
+comes from the wider Mo, which runs G about 85 mV lower (0.505 V to
+0.419 V at 10 nA, tt, 27 C). G was not checked against the first stage's
+range at ff, 85 C, where it is lowest. The quiescent current falls by the 1 nA taken from MT. The VG2 capacitor
+and C_G's new bottom plate add no current. At 100 pA the right-half-plane
+zero (proportional to gm_o, hence to Iin) falls below the first stage's
+fixed gm_a, and the margin becomes negative. The drawn design has 29.4
+degrees there, already a miss of the stretch row phase_margin_wide, and
+the variant makes that much worse. Whether the loop then oscillates in
+a transient was not run.
+
+### 9.3 Limits of the architecture at a 1 ns edge
+
+Two parts make up the dip at a fast edge.
+
+- Channel current. Io stays within 1 % only if Mo follows I1 within 1 %
+  of I2 + IK, which is 0.17 nA of a 90 nA step in case 1 and 17 pA of a
+  999 nA step in case 2 (gain 0.1). IN slews at delta Iin/C_IN, 56 V/ms
+  in case 1, and S moves by about 0.3 of IN while Mo is fixed, so S
+  reaches 0.26 mV (1 % of M2's current) within about 20 ns. Raising G by
+  the 52 mV needed in that time takes about 25 uA into C_G, against a
+  first stage of 2 nA. Only a capacitive path from IN to G can move G that
+  fast, and that path puts the zero above into the loop.
+- Displacement current. Io of 0.1 nA (case 2, gain 0.1) allows 1 pA out of
+  OUT. In run `cg_in` case 1 at 1 ns after the edge, Io was 0.257 nA below
+  M2's drain current while V(VG2) rose at 1970 V/s and V(S) at 9320 V/s,
+  as if about 0.13 pF joined VG2 to OUT. The 2 pF on VG2 brings the dip
+  down by 4 times (with Mo widened, case 1 from 24.8 % to 6.2 % and case
+  2 from 2700 % to 671 %). To carry less than 1 pA in case 2, S and VG2
+  would have to move about 1000 times slower at the edge, which a
+  capacitor at S cannot give without lowering the S pole by the same
+  factor.
+
+So, with the tried changes, 1 % at a 1 ns edge is reached only in case 1
+at gain 10 (run at tt, 27 C only). Case 1 at gain 0.1 reaches 6.2 %, and case 2 stays far above
+its limit because of the displacement current at OUT. The analysis above
+gives no change within this architecture that would meet case 2 at gain
+0.1.
+
+### 9.4 Assessment
+
+The row step_io_dip cannot be met as written by this architecture at a
+1 ns edge. The drawn design meets 1 % for edges slower than about 33 ms
+(case 1, gain 0.1). The limit stays, so the row will fail once the layout
+makes it binding, and the lead has to decide how to treat it. Change (c)
+with its three refinements cuts the time Io spends below 99 % from
+0.36 ms to 0.4 us (case 1) and from 1.4 ms to 0.09 ms (case 2), and meets
+the row in case 1 at gain 10, at a cost of 0.07 % of linearity at ff,
+85 C. Its right-half-plane zero gives a negative margin at 100 pA. It is
+therefore not recommended unless the 100 pA
+margin is handled, for example by scaling the first stage's current with
+Iin. Change (a) adds no current, keeps the margins and shortens the
+cut-off 3 to 58 times. Its linearity was not run. The clamp's leakage
+(at most 0.35 pA at ff, 85 C, section 3) then flows into G, which the
+first stage balances with about 0.35 pA / 30 nS = 12 uV at its input.
+Change (a) is the one change that can be taken without further study of
+the loop. None of the variants was run over the
+full grid of corners, under mismatch, or in the settling, tuning,
+offset and trim rows.
