@@ -494,9 +494,9 @@ because the first stage's own output current reaches IN through C. The
 zero lies at beta gm_o/C = 2816 rad/s (448 Hz) at 1 nA and the crossover
 at gm_a/(g_IN + beta gm_o) = 0.64 of it, which costs about 33 degrees.
 The margin of (c) misses 45 degrees at ff and ss, 85 C (and reads 44.9
-degrees at tt, 27 C). Halving the
-pair's current halves that ratio. By hand that gives 143 Hz and 71
-degrees at tt, 27 C, and the run gives 138 Hz and 70.3 degrees. For (c)
+degrees at tt, 27 C). Halving the pair's current halves that ratio. By
+hand that gives 143 Hz and 71 degrees at tt, 27 C, and the run gives
+138 Hz and 70.3 degrees. For (c)
 alone the hand figures (287 Hz, 54 degrees) miss the run (373 Hz, 44.9
 degrees) by 23 % and 9 degrees. The hand form leaves out C_S and the
 first stage's inner poles.
