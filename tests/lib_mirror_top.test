@@ -86,10 +86,10 @@ test top-netlist-4 {core and OTA connections} -body {
     list [lrange [instance $text mirror x_core] 1 end] [lrange [instance $text mirror x_ota] 1 end]
 } -result {{IN OUT VG2 VC VDD S VSS mirror_core} {VDD VSS IN VC IBIAS G SO mirror_ota}}
 
-test top-netlist-5 {clamp: hv pmos 1/1 um, source IN, gate VC, drain VSS, bulk VDD} -body {
+test top-netlist-5 {clamp: hv pmos 1/1 um, source IN, gate VC, drain G, bulk VDD} -body {
     set line [instance $text mirror XMCL]
     list [lrange $line 1 5] [param $line w] [param $line l] [param $line m]
-} -result {{VSS VC IN VDD sg13_hv_pmos} 1.0 1.0 1.0}
+} -result {{G VC IN VDD sg13_hv_pmos} 1.0 1.0 1.0}
 
 test top-netlist-6 {ladder copies equal the OTA's IBIAS diode and each other} -body {
     set diode [instance $text mirror_ota XMB0]

@@ -54,7 +54,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 380 -930 0 1 {name=lMCLt lab=IN}
 C {devices/lab_pin.sym} 340 -900 0 0 {name=lMCLg lab=VC}
-C {devices/lab_pin.sym} 380 -870 0 1 {name=lMCLu lab=VSS}
+C {devices/lab_pin.sym} 380 -870 0 1 {name=lMCLu lab=G}
 C {devices/lab_pin.sym} 380 -900 0 1 {name=lMCLb lab=VDD}
 T {ladder current from IBIAS} 300 -780 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 360 -600 0 0 {name=MLN
