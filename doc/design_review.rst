@@ -19,20 +19,24 @@ Second review of the plan
    a stretch row.
 
    Held by reading the plan and the specification, and answered by a run
-   on the schematic of the whole mirror (*mirror*, section 3). The mirror
-   holds the clamp MCL, an sg13_hv_pmos of 1/1 um with its source on IN,
-   gate on VC, drain on VSS and bulk on VDD. Its leakage at V(IN) = VC is
-   at most 0.21 pA (ff, 85 C) against the 10 pA that 1 % of a 1 nA input
-   allows at gain 0.1. The step bench, run with
-   ``signoff sim signoff/mirror.toml step --schematic`` at b7065c4 over the
+   on the schematic of the whole mirror (*mirror*, sections 3 and 9). The
+   mirror holds the clamp MCL, an sg13_hv_pmos of 1/1 um with its source on
+   IN, gate on VC, bulk on VDD and drain on G, the first stage's output, so
+   that the current it takes from IN also raises Mo's gate. Its leakage at
+   V(IN) = VC is at most 0.21 pA (ff, 85 C) against the 10 pA that 1 % of a
+   1 nA input allows at gain 0.1. The step bench, run by
+   ``signoff run signoff/mirror.toml`` on the content of ee6a8d6 over the
    nine corner and temperature points at gains 0.1 and 10, gives a peak
-   V(IN) of 2.362 V for 10 to 100 nA, 2.509 V for 1 nA to 1 uA and
-   2.509 V at power-up with 1 uA flowing, each at ss, -40 C, so IN stays
-   inside the 3.3 V rating.
+   V(IN) of 2.356 V for 10 to 100 nA and 2.507 V for 1 nA to 1 uA at
+   ss, -40 C, and 1.669 V at power-up with 1 uA flowing (ss, 85 C), so IN
+   stays inside the 3.3 V rating.
 
    Io is still cut off. With a 1 ns edge the dip of Io below its start
-   misses its 1 % limit at all 36 points (99.999 % for 10 to 100 nA at
-   ss, -40 C, gain 0.1), because Mo keeps its pre-step current while the
-   first stage slews G, and S follows IN above OUT. The row
-   ``step_io_dip`` records it, and ``r1:mirror:schematic`` in the pending
-   list stays open on it.
+   misses its 1 % limit at all 36 points (99.9999 % for 10 to 100 nA at
+   ss, -40 C, gain 0.1), because Mo keeps its pre-step current until G
+   has risen, and S follows IN above OUT. The clamp's drain on G shortens
+   the cut-off from 0.36 ms to 0.11 ms at tt, 27 C. With the drain on VSS
+   the dip stayed within 1 % only for edges slower than about 33 ms.
+   The study found no change within the architecture that meets the row at
+   a 1 ns edge. The row ``step_io_dip`` records the miss, and
+   ``r1:mirror:schematic`` in the pending list stays open on it.

@@ -40,7 +40,7 @@ following table.
 
 | device | type | W/L (um), m | drain, gate, source, bulk | role |
 |--------|------|-------------|---------------------------|------|
-| MCL    | p    | 1/1, 1      | VSS, VC, IN, VDD          | input clamp |
+| MCL    | p    | 1/1, 1      | G, VC, IN, VDD            | input clamp into G |
 | MLN    | n    | 2/4, 20     | NN, IBIAS, VSS, VSS       | ladder sink, copy of MB0 |
 | MLNC   | n    | 10/2, 1     | L0, VG2C, NN, VSS         | cascode of MLN |
 | MLM    | n    | 2/4, 20     | NM, IBIAS, VSS, VSS       | feed of the p diode, copy of MB0 |
@@ -64,45 +64,56 @@ then 52 pA (section 4).
 MCL is off at V(IN) = VC (VSG = 0) and turns on when IN rises about one
 threshold above VC, which is the case after a fast upward step of Iin or
 at power-up, when the OTA cannot yet pull S down. Its bulk is on VDD, so
-the source junction is reverse biased by VDD - VC.
+the source junction is reverse biased by VDD - VC. Its drain is on G, the
+first stage's output, so the current that it takes from IN charges C_G
+and raises Mo's gate at once, where the first stage alone slews G at
+about 0.2 V/ms. At the operating point the clamp is off, and the small-
+signal loop does not see it. Up to commit 721906b its drain was on VSS.
+With the drain on G the time that Io stays below 99 % of its start after
+a step at tt, 27 C and gain 0.1 fell from 0.36 ms to 0.11 ms (10 nA to
+100 nA) and from 1.4 ms to 24 us (1 nA to 1 uA), and the margin stayed
+(section 9.2).
 
 The bench `benches/step.sp` steps Iin up in 1 ns from 10 nA to 100 nA
 (case 1) and from 1 nA to 1 uA (case 2), with VG2C set for the gain at the
 lower Iin. In case 3 it ramps VDD, T5 and IBIAS from 0 in 100 us, starting
 from the operating point at VDD = 0 with 1 uA already flowing into IN. Its
-rows step_vin_peak (3.3 V, the devices' rating) and step_io_dip (1 %) ran
-at gains 0.1 and 10 at the nine points with
-`taskset -c 2,3 signoff sim signoff/mirror.toml step -j 2 --schematic` on
-commit b7065c4 (54 runs of about 9 to 15 s each). Gain 0.1 is the worst
-for both figures, because Mo carries the least current when Iin steps up.
-The worst figure of each case is given in the following table.
+rows step_vin_peak (3.3 V, the devices' rating) and step_io_dip (1 %) run
+at gains 0.1 and 10 at the nine points. Gain 0.1 is the worst for both
+figures, because Mo carries the least current when Iin steps up. The
+worst figure of each case in run R4 (section 7) is given in the following
+table.
 
 | case | peak V(IN) | where | dip of Io | where |
 |------|------------|-------|-----------|-------|
-| 1, 10 nA to 100 nA | 2.3619 V | ss, -40 C, gain 0.1 | 99.999 %, missed | ss, -40 C, gain 0.1 |
-| 2, 1 nA to 1 uA | 2.5087 V | ss, -40 C, gain 0.1 | 3097 %, missed | ff, -40 C, gain 0.1 |
-| 3, power-up | 2.5090 V | ss, -40 C, either gain | not measured | |
+| 1, 10 nA to 100 nA | 2.356 V | ss, -40 C, gain 0.1 | 99.9999 %, missed | ss, -40 C, gain 0.1 |
+| 2, 1 nA to 1 uA | 2.507 V | ss, -40 C, gain 0.1 | 3097 %, missed | ff, -40 C, gain 0.1 |
+| 3, power-up | 1.669 V | ss, 85 C, gain 0.1 | not measured | |
 
-Every peak stays at least 0.79 V below the rating. The dip misses its
-limit at all 36 points, so an upward step does cut Io off. The first
-stage's tail of a few nA slews G at about 0.2 V/ms, so Mo keeps about the
-current it carried before the step. The rest of Iin charges IN into the
-clamp and S follows IN above OUT. At tt, 27 C and gain 0.1, S rises to
-1.5 V (case 1) and 1.7 V (case 2), M2 is left with about 0.1 pA, and Io
-stays below 99 % of its start for 0.36 ms and 1.4 ms. At gain 10
-in case 1 Mo already carries 110 nA, so IN stays below 1.35 V, and Io
-still falls by 74 to 76 %. A dip above 100 % is a current out of OUT. In
-case 2 it is a displacement current of up to 3.1 nA, about 10 ns long, at
-the 1 ns edge of Iin. The same deck run by hand at tt, 27 C with a slower
-edge gave 1.3 nA for 10 ns and 0.17 nA for 1 us. Halving the time step
-(the same command with `--corner tt,ss --at temp=-40,27 --at case=1,2,3
---at gain=0.1 --at steps=5200`) moved no figure by more than 2e-6 of its
-value.
+Every peak stays at least 0.79 V below the rating. With the drain on VSS
+(run R3, commit 8f6e24e) the peaks were 2.362 V, 2.509 V and 2.509 V at
+the same corner, so the drain on G mainly lowers the power-up peak, where
+the clamp's current brings Mo up before the first stage is biased.
+
+The dip misses its limit at all 36 points, so an upward step does cut Io
+off. Mo keeps about the current it carried before the step until G has
+risen, the rest of Iin charges IN and S follows IN above OUT. In case 1 at
+gain 10 Mo already carries 110 nA, so IN stays below 1.35 V, and Io still
+falls by 74 to 76 %. A dip above 100 % is a current out of OUT. In case 2
+it is a displacement current of up to 3.1 nA, about 10 ns long, at the
+1 ns edge of Iin. The same deck run by hand at tt, 27 C with a slower edge
+gave 1.3 nA for 10 ns and 0.17 nA for 1 us. Section 9 gives the dip
+against the edge time and the limits of the architecture. Halving the
+time step (`signoff sim signoff/mirror.toml step --schematic --corner
+tt,ss --at temp=-40,27 --at case=1,2,3 --at gain=0.1 --at steps=5200` on
+commit b7065c4) moved no figure by more than 2e-6 of its value.
 
 Its leakage at V(IN) = VC counts against the linearity budget at gain 0.1
 and Iin = 1 nA, where 1 % of the input is 10 pA. The bench
 `benches/clamp_leak.sp` holds the clamp line taken from the mirror's
 netlist with IN and VC at 1.2 V, its drain at 0 V and its bulk at 3.3 V.
+In the mirror the drain sits on G, at 0.28 to 0.64 V, so the bench's
+drain gives the clamp the largest VSD and bounds the leakage from above.
 The next table gives the net current drawn from IN (ileak, negative when
 the clamp feeds IN) and the drain current, from run R1 (section 7).
 
@@ -307,23 +318,23 @@ monotonic.
 The cell is listed in `signoff/mirror.toml` with no layout yet, so each
 locked row runs on the schematic at tt, ss and ff, each at -40, 27 and
 85 C, and stays on the pending list until the layout exists. The figures
-below come from run R3 (section 7), in which every run of every row gave
+below come from run R4 (section 7), in which every run of every row gave
 a value. The following table gives each locked row.
 
 | row | limit | points | worst | where | state |
 |---|---|---|---|---|---|
-| linearity_low (gain 0.1) | 1 % | 9 | 0.363 % | ff, 85 C | met |
-| linearity_unity (gain 1) | 1 % | 9 | 0.0316 % | ff, 85 C | met |
+| linearity_low (gain 0.1) | 1 % | 9 | 0.364 % | ff, 85 C | met |
+| linearity_unity (gain 1) | 1 % | 9 | 0.0329 % | ff, 85 C | met |
 | linearity_high (gain 10) | 1 % | 9 | 0.610 % | ss, -40 C | met |
 | tuning_span | 0.5 V | 9 | 0.270 V | ss, 85 C | met |
-| input_clamp | 10 mV | 9 | 0.046 mV | ff, 85 C | met |
+| input_clamp | 10 mV | 9 | 0.037 mV | ff, 85 C | met |
 | phase_margin_1n | 45 deg | 27 | 66.4 deg | ff, 85 C, gain 0.1 | met |
 | phase_margin_1u | 45 deg | 27 | 89.5 deg | ff, 85 C, gain 0.1 | met |
 | phase_margin_tuning_ends | 45 deg | 18 | 86.1 deg | ff, 85 C, gain 0.03 | met |
 | quiescent | 10 uA | 9 | 4.79 uA | ff, -40 C | met |
-| settling (stretch) | 10 us | 9 | 3027 us | ss, 85 C | missed |
+| settling (stretch) | 10 us | 9 | 2762 us | ss, 85 C | missed |
 | phase_margin_wide (stretch) | 45 deg | 18 | 29.2 deg | ff, 27 C, 100 pA | missed |
-| linearity_unity_wide (stretch) | 1 % | 9 | 0.253 % | ff, 85 C | met |
+| linearity_unity_wide (stretch) | 1 % | 9 | 0.258 % | ff, 85 C | met |
 | tuning_six_decades (stretch) | 1 V | 9 | 0.546 V | ss, 85 C | met |
 
 The trim rows wait for the trim search. Settling is slew-limited by the
@@ -337,7 +348,7 @@ are described in *mirror_ota: first design study*, section 11.
 
 | row | cell | limit | points | worst | where | state |
 |---|---|---|---|---|---|---|
-| step_vin_peak | mirror | 3.3 V | 54 | 2.509 V | ss, -40 C, power-up, gain 0.1 | met |
+| step_vin_peak | mirror | 3.3 V | 54 | 2.507 V | ss, -40 C, 1 nA to 1 uA, gain 0.1 | met |
 | step_io_dip | mirror | 1 % | 36 | 3097 % | ff, -40 C, 1 nA to 1 uA, gain 0.1 | missed |
 | ota_gain | mirror_ota | 70 dB | 36 | 76.58 dB | ff, 85 C, 1 nA, gain 0.03 | met |
 | ota_offset | mirror_ota | -8.5 to 8.5 mV | 3 x 40 samples | -3.31 and 3.56 mV | tt, -40 C | met |
@@ -346,6 +357,10 @@ The dip misses at every point, so an upward step with a 1 ns edge cuts Io
 off (section 3). The miss is kept open under `r1:mirror:schematic` in the
 pending list. The best case is 74.2 % (ff, -40 C, 10 nA to 100 nA, gain
 10).
+
+Moving the clamp's drain from VSS to G (run R3 against R4) changed no
+locked row by more than 0.0013 % of linearity or 10 uV of the clamp row,
+and the settling time fell from 3027 to 2762 us at its worst point.
 
 Until commit a0ee5e6 the mirror's fixture ran at reltol 1e-6, abstol
 1e-16 and vntol 1e-9. There ngspice's Newton iteration stalled at some
@@ -367,6 +382,7 @@ with ngspice-45 and xschem 3.4.7, one thread an ngspice run.
 | R1 | `taskset -c 0,1 tclsh tests/lib_mirror_top.test` | afc4b2a |
 | R2 | `taskset -c 0,1 tclsh benches/mirror_op.tcl mismatch tt 27 40` | afc4b2a |
 | R3 | `taskset -c 0-5 signoff run signoff/mirror.toml -j 6` (421 s on 6 cores) | 8f6e24e |
+| R4 | `taskset -c 2-7 signoff run signoff/mirror.toml -j 6` (443 s on 6 cores) | ee6a8d6 |
 
 `tests/lib_mirror_top.test` (37 tests, about 6 s) netlists the mirror into
 build/mirror_top and checks its ports, its instances and their nodes, the
@@ -410,7 +426,9 @@ and 1.4 ms (case 2) after a 1 ns step of Iin at tt, 27 C and gain 0.1.
 Mo keeps its current until the first stage has slewed G, so the extra
 input current charges IN, S follows IN, and M2 loses its gate drive. This
 section measures the dip against the edge time and tries changes of the
-circuit on scratch netlists. No change was made to the schematics.
+circuit on scratch netlists. Its runs were made on the mirror of commit
+721906b, whose clamp drained to VSS ("as drawn" below). Change (a) of
+section 9.2 has been in the schematic since commit ee6a8d6 (section 3).
 
 The study driver `study/step_study.tcl` composes the `step`, `loop` and
 `lin` benches with the kit's models and a netlist built from
@@ -595,20 +613,22 @@ gives no change within this architecture that would meet case 2 at gain
 ### 9.4 Assessment
 
 The row step_io_dip cannot be met as written by this architecture at a
-1 ns edge. The drawn design meets 1 % for edges slower than about 33 ms
-(case 1, gain 0.1). The limit stays, so the row will fail once the layout
-makes it binding, and the lead has to decide how to treat it. Change (c)
-with its three refinements cuts the time Io spends below 99 % from
-0.36 ms to 0.4 us (case 1) and from 1.4 ms to 0.09 ms (case 2), and meets
-the row in case 1 at gain 10, at a cost of 0.07 % of linearity at ff,
-85 C. Its right-half-plane zero gives a negative margin at 100 pA. It is
-therefore not recommended unless the 100 pA
-margin is handled, for example by scaling the first stage's current with
-Iin. Change (a) adds no current, keeps the margins and shortens the
-cut-off 3 to 58 times. Its linearity was not run. The clamp's leakage
-(at most 0.35 pA at ff, 85 C, section 3) then flows into G, which the
-first stage balances with about 0.35 pA / 30 nS = 12 uV at its input.
-Change (a) is the one change that can be taken without further study of
-the loop. None of the variants was run over the
-full grid of corners, under mismatch, or in the settling, tuning,
-offset and trim rows.
+1 ns edge. The design as drawn at 721906b meets 1 % for edges slower than
+about 33 ms (case 1, gain 0.1). The limit stays, so the row misses on the
+schematic and will fail once the layout makes it binding. The miss is
+kept open in the pending list under `r1:mirror:schematic`.
+
+Change (a) adds no current, leaves the small-signal loop as it is and
+shortens the cut-off 3 to 58 times, so it was taken into the schematic.
+The clamp's leakage (at most 0.35 pA of drain current at ff, 85 C,
+section 3) then flows into G, which the first stage balances with about
+0.35 pA / 30 nS = 12 uV at its input. Change (c) with its three
+refinements cuts the time Io spends below 99 % from 0.36 ms to 0.4 us
+(case 1) and from 1.4 ms to 0.09 ms (case 2), and meets the row in case 1
+at gain 10, at a cost of 0.07 % of linearity at ff, 85 C. Its
+right-half-plane zero gives a negative margin at 100 pA, so it was not
+taken. It would need the 100 pA margin handled first, for example by
+scaling the first stage's current with Iin. None of the variants was run
+over the full grid of corners, under mismatch, or in the tuning, offset
+and trim rows in the study. Change (a), now in the schematic, runs in
+every row of run R4 (section 6).
