@@ -40,12 +40,31 @@ foreach name $configs {
 
 # ---- bench runs -------------------------------------------------------------
 
+# A run's seconds run from the writing of its deck to the last write of
+# its log. Tcl's file mtime has whole seconds only, so stat reads them.
 set runs ""
 foreach name $configs {
     foreach b [lsort [glob -nocomplain -type d build/signoff/$name/spec/*]] {
-        set n [llength [glob -nocomplain -type f $b/*/run.log]]
+        set logs [lsort [glob -nocomplain -type f $b/*/run.log]]
+        set n [llength $logs]
         if {$n == 0} { puts stderr "make_budget: $b holds no run"; exit 1 }
-        append runs "| $name | [file tail $b] | $n |\n"
+        set decks [lmap l $logs { file join [file dirname $l] run.sp }]
+        if {[catch {exec stat -c %.3Y {*}$decks {*}$logs} times]} {
+            puts stderr "make_budget: cannot read the times of $b: $times"
+            exit 1
+        }
+        set times [split $times \n]
+        set seconds 0.0
+        for {set i 0} {$i < $n} {incr i} {
+            set t0 [lindex $times $i]
+            set t1 [lindex $times [expr {$i + $n}]]
+            if {![string is double -strict $t0] || ![string is double -strict $t1] || $t1 < $t0} {
+                puts stderr "make_budget: bad times of [lindex $logs $i]: $t0 $t1"
+                exit 1
+            }
+            set seconds [expr {$seconds + $t1 - $t0}]
+        }
+        append runs "| $name | [file tail $b] | $n | [format %.1f $seconds] |\n"
     }
 }
 
@@ -74,9 +93,11 @@ together.
 $checks
 ## 3. Bench runs
 
-The runs of each bench (corners x points x samples) are listed in the
-following table.
+The runs of each bench (corners x points x samples) and the seconds of
+all of them together, each from the writing of its deck to the last write
+of its log, are listed in the following table. Runs go side by side on
+the cores, so a bench's seconds exceed its share of the wall time.
 
-| configuration | bench | runs |
-|---|---|---|
+| configuration | bench | runs | seconds |
+|---|---|---|---|
 [string trimright $runs \n]"

@@ -96,9 +96,8 @@ with `N passed, N failed`.
 signoff starts its simulations on every core that the run is given; the
 own tests run one at a time. To share a machine, pin a run to some cores,
 for example `taskset -c 0,1 make test`. One clean-clone `.ci/run` took
-407 s on 2 cores (at eb9e446, `docs/budget.md`), before the whole mirror's
-benches were listed; with them, one `make test` took 653 s on 8 cores (at
-d38894f). Magic's output goes to
+1410 s on 2 cores at fc154c1 (`docs/budget.md`, with the seconds of every
+check and bench), against the plan's limit of 3600 s. Magic's output goes to
 `build/log/layout_*.log` and each signoff run's to `build/log/signoff_*.log`.
 
 ## Tools
