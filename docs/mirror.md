@@ -407,7 +407,11 @@ point at tt, 27 C and the clamp at the nine points.
 - The loop and settle benches search their operating point at ngspice's
   default tolerances (abstol 1 pA), which is about 1 % of Io at 100 pA.
   The step bench found a 0.9 % disagreement of op and transient at such a
-  current with those tolerances; the two benches were not checked for it.
+  current with those tolerances. The loop run of run R4 at ff, 27 C,
+  100 pA, gain 1 (the worst point of phase_margin_wide), run by hand with
+  the fixture's tolerances added, read 29.237 degrees against 29.246 and
+  a crossover of 359.2 Hz against 359.3 Hz. The settle bench was not
+  checked for it.
 - During the searches of lin, tune, iq, clamp and loop, the rppd model
   warns that a terminal exceeds its vmax of 9.9e9 V. These are Newton
   iterates of the op fallback, not the solution, which the benches check.
