@@ -393,6 +393,20 @@ instance. It checks the judge with figures just past each limit in both
 directions, the worst leakage in both orders, and then runs the operating
 point at tt, 27 C and the clamp at the nine points.
 
+The other tests of the mirror's benches, all part of `make test`, are
+listed in the following table.
+
+| test | what it runs |
+|------|--------------|
+| `tests/lib_mirror_benches.test` | lin, tune, tune6, clamp and iq on a behavioural stand-in of the mirror, each check just inside and past its limit |
+| `tests/lib_mirror_dyn.test` | loop, step and settle on the stand-in, with the step's peak and dip against hand values |
+| `tests/lib_loop_probe.test` | the Tian probe's reading on test loops of two and three poles and one without a crossing |
+| `tests/lib_mirror_hand.test` | the judges of the two hand checks below, with figures just past each limit and missing or garbled logs |
+| `tests/iq_hand.tcl` | the iq bench at tt, 27 C against the branch sum (section 4.1) |
+| `tests/mirror_loop_hand.tcl` | the loop bench at tt, 27 C, 1 nA, gain 0.1 against the loop arithmetic (section 4.2) |
+| `tests/lib_ota_ol.test`, `tests/ota_gain_hand.tcl` | the ota_ol bench's checks, and its A1 against gm times the output resistance |
+| `tests/lib_step_study.test` | the netlist edits, waveform reading and dip of the step study (section 9) |
+
 ## 8. Not checked here
 
 - The operating point bench runs only at Iin = 10 nA and gain near 1.
