@@ -27,6 +27,22 @@ proc isnumber {text} {
     regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
 }
 
+# run log of BENCH: the script's one argument where it has one, or else the
+# one log of a signoff sim of BENCH with ARGS into the folder OUT
+proc benchlog {bench out args} {
+    if {[llength $::argv] == 1} { return [lindex $::argv 0] }
+    if {[llength $::argv] > 1} { fail "usage: tclsh $::argv0 ?RUN_LOG?" }
+    file delete -force $out
+    set t0 [clock milliseconds]
+    puts [sim signoff/mirror.toml $bench {*}$args --out $out]
+    puts [format "signoff sim: %.1f s" [expr {([clock milliseconds] - $t0)/1000.0}]]
+    set logs [glob -nocomplain [file join $out spec $bench * run.log]]
+    if {[llength $logs] != 1} {
+        fail "expected one run log under $out/spec/$bench, found [llength $logs]"
+    }
+    return [lindex $logs 0]
+}
+
 # text of the file PATH, or a FAIL
 proc logtext {path} {
     if {[catch {open $path} f]} { fail "cannot read $path: $f" }

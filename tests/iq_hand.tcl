@@ -14,22 +14,7 @@ if {[catch {source sizing/sizing.tcl} err]} { fail "cannot load the sizing packa
 # ---- run --------------------------------------------------------------------
 
 # A run log given as the argument is judged in place of a run.
-if {[llength $argv] == 1} {
-    set log [lindex $argv 0]
-} elseif {[llength $argv] == 0} {
-    file delete -force $out
-    set t0 [clock milliseconds]
-    set sum [sim signoff/mirror.toml iq --schematic --corner tt --at temp=27 --out $out]
-    puts $sum
-    puts [format "signoff sim: %.1f s" [expr {([clock milliseconds] - $t0)/1000.0}]]
-    set logs [glob -nocomplain [file join $out spec iq * run.log]]
-    if {[llength $logs] != 1} {
-        fail "expected one run log under $out/spec/iq, found [llength $logs]"
-    }
-    set log [lindex $logs 0]
-} else {
-    fail "usage: tclsh tests/iq_hand.tcl ?RUN_LOG?"
-}
+set log [benchlog iq $out --schematic --corner tt --at temp=27]
 
 # unity gain at 1 nA and 1 uA, then 10 nA at gains 0.03 and 30
 set iq [logvector $log iq_all]

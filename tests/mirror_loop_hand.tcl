@@ -14,23 +14,8 @@ source [file join $here hand_setup.tcl]
 # ---- run --------------------------------------------------------------------
 
 # A run log given as the argument is judged in place of a run.
-if {[llength $argv] == 1} {
-    set log [lindex $argv 0]
-} elseif {[llength $argv] == 0} {
-    file delete -force $out
-    set t0 [clock milliseconds]
-    set sum [sim signoff/mirror.toml loop --schematic --corner tt --at temp=27 \
-                 --at iin=$iin --at gain=$gain --at hand=1 --out $out]
-    puts $sum
-    puts [format "signoff sim: %.1f s" [expr {([clock milliseconds] - $t0)/1000.0}]]
-    set logs [glob -nocomplain [file join $out spec loop * run.log]]
-    if {[llength $logs] != 1} {
-        fail "expected one run log under $out/spec/loop, found [llength $logs]"
-    }
-    set log [lindex $logs 0]
-} else {
-    fail "usage: tclsh tests/mirror_loop_hand.tcl ?RUN_LOG?"
-}
+set log [benchlog loop $out --schematic --corner tt --at temp=27 \
+             --at iin=$iin --at gain=$gain --at hand=1]
 
 set names {
     t0_db fu_hz pm_deg f135_hz gain_set
