@@ -89,7 +89,7 @@ proc ::trimsel::figure {text name} {
         error "trim_select: '$name' is printed [expr {[llength $hits] / 2}] times, not once"
     }
     set value [lindex $hits 1]
-    if {![string is double -strict $value]} {
+    if {![string is double -strict $value] || $value != $value || abs($value) > 1e30} {
         error "trim_select: '$name = $value' is not a number"
     }
     return $value
