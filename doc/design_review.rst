@@ -3,7 +3,7 @@ Design review: cases held for the plan
 
 Cases from reviews of the plan that held, each in brief with what the
 project did with it. The first round's findings (L1 to B3, *Design review of
-the plan of record*) are answered row by row in ``docs/review.md``.
+the plan of record*) are answered row by row in ``doc/review.md``.
 
 Second review of the plan
 -------------------------

@@ -1,11 +1,11 @@
 #!/usr/bin/env tclsh
 # ------------------------------------------------------------------------
 # sizing/report.tcl
-# Writes the sizing datasheet docs/sizing.md
+# Writes the sizing datasheet doc/sizing.md
 # ------------------------------------------------------------------------
 set here [file dirname [file normalize [info script]]]
 if {![namespace exists ::sizing::loop]} { source [file join $here sizing.tcl] }
-set out [expr {$argc ? [lindex $argv 0] : [file join [file dirname $here] docs sizing.md]}]
+set out [expr {$argc ? [lindex $argv 0] : [file join [file dirname $here] doc sizing.md]}]
 
 # ---- chosen sizes and conditions --------------------------------------------
 

@@ -4,7 +4,7 @@
 # ------------------------------------------------------------------------
 source [file join [file dirname [file normalize [info script]]] tcl_setup.tcl]
 
-set script [file join $root docs make_budget.tcl]
+set script [file join $root doc make_budget.tcl]
 set base   [file join $root build budget_test]
 
 # ---- tree -------------------------------------------------------------------

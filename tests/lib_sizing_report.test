@@ -11,12 +11,12 @@ proc slurp {path} {
     return $text
 }
 
-test sizing-report-1 {docs/sizing.md is what sizing/report.tcl writes now} -setup {
+test sizing-report-1 {doc/sizing.md is what sizing/report.tcl writes now} -setup {
     set out [file tempfile tmpname sizing.md]
     close $out
 } -body {
     exec [info nameofexecutable] [file join $root sizing report.tcl] $tmpname
-    expr {[slurp $tmpname] eq [slurp [file join $root docs sizing.md]]}
+    expr {[slurp $tmpname] eq [slurp [file join $root doc sizing.md]]}
 } -cleanup {
     file delete $tmpname
 } -result 1
