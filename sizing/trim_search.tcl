@@ -56,14 +56,19 @@ proc ::trim::nearer {ka a kb b} {
 
 # one code, simulated once
 # The probe's own error is passed on with its error code and trace, so the
-# bench sees why the simulation failed.
+# bench sees why the simulation failed. A break, continue or return out of
+# the probe carries no gain and is refused.
 proc ::trim::sample {call k cachevar trialsvar} {
     upvar 1 $cachevar cache $trialsvar trials
     if {[dict exists $cache $k]} { return [dict get $cache $k] }
-    if {[catch {{*}$call $k} value options]} {
+    set status [catch {{*}$call $k} value options]
+    if {$status == 1} {
         return -code error -errorcode [dict get $options -errorcode] \
             -errorinfo [dict get $options -errorinfo] \
             "trim: search: probe failed at code $k: $value"
+    }
+    if {$status != 0} {
+        fail search "probe ended with completion code $status at code $k"
     }
     set a [gain search "gain at code $k" $value]
     dict set cache $k $a

@@ -385,6 +385,12 @@ test search-probe-error {the probe's own error is passed on} -body {
         [dict get $options -errorcode]
 } -result {1 1 1 {NGSPICE FAIL}}
 
+test search-probe-completion {a probe ending in break, continue or return} -body {
+    lmap code {break continue return} {
+        refused [list ::trim::search [list apply [list k [list return -code $code 1.0]]]]
+    }
+} -result {1 1 1}
+
 test search-probe-missing {a probe that is not a command} -body {
     list [refused { ::trim::search no_such_probe }] \
         [catch { ::trim::search no_such_probe } msg] \
