@@ -31,14 +31,17 @@ Xlad 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
 
 * ---- selector ---------------------------------------------------------------
 * code bits from the swept code, 3.3 V logic
+* Each bit is taken from v(code) + 0.5, which lies half a code away from
+* every step of floor(); bits taken from a rounded node flip to 2 x VDD
+* wherever Newton leaves that node a hair below a whole number.
 Vcode code 0   0
 Bn    n    0   V = floor(v(code) + 0.5)
-Bb0   b0   0   V = {vdd} * (v(n) - 2 * floor(v(n) / 2))
-Bb1   b1   0   V = {vdd} * (floor(v(n) / 2) - 2 * floor(v(n) / 4))
-Bb2   b2   0   V = {vdd} * (floor(v(n) / 4) - 2 * floor(v(n) / 8))
-Bb3   b3   0   V = {vdd} * (floor(v(n) / 8) - 2 * floor(v(n) / 16))
-Bb4   b4   0   V = {vdd} * (floor(v(n) / 16) - 2 * floor(v(n) / 32))
-Bb5   b5   0   V = {vdd} * (floor(v(n) / 32) - 2 * floor(v(n) / 64))
+Bb0   b0   0   V = {vdd} * (floor(v(code) + 0.5) - 2 * floor((v(code) + 0.5) / 2))
+Bb1   b1   0   V = {vdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
+Bb2   b2   0   V = {vdd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
+Bb3   b3   0   V = {vdd} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
+Bb4   b4   0   V = {vdd} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
+Bb5   b5   0   V = {vdd} * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))
 Xsel vdd 0 out b0 b1 b2 b3 b4 b5
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
