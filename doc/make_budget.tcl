@@ -68,6 +68,55 @@ foreach name $configs {
     }
 }
 
+# ---- trim run ---------------------------------------------------------------
+
+# the seconds that trim.tcl prints into LOG, as a dict
+proc trim_figures {log} {
+    if {![file isfile $log]} { puts stderr "make_budget: $log is missing"; exit 1 }
+    set ch [open $log]
+    set lines [split [read $ch] \n]
+    close $ch
+    set figures [dict create]
+    foreach name {sweep_s search_s run_s} {
+        set found [lsearch -all -inline -regexp $lines "^\\s*$name\\s*="]
+        if {[llength $found] != 1} {
+            puts stderr "make_budget: $log has [llength $found] lines of $name, not one"
+            exit 1
+        }
+        regexp {=(.*)$} [lindex $found 0] -> value
+        set value [string trim $value]
+
+        # A decimal pattern and scan, because string is double takes nan,
+        # inf and hex, and expr reads 010 as octal.
+        if {![regexp {^([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
+            || [scan $value %g seconds] != 1 || !($seconds < Inf)} {
+            puts stderr "make_budget: $log gives $name = '$value', not a finite number of seconds"
+            exit 1
+        }
+        dict set figures $name $seconds
+    }
+    return $figures
+}
+
+set trim_dir build/signoff/mirror/spec/trim
+if {![file isdirectory $trim_dir]} { puts stderr "make_budget: $trim_dir is missing"; exit 1 }
+
+set trim_rows ""
+foreach {point folder} {"tt, 27 C" tt_temp_27 "ss, -40 C" ss_temp_-40} {
+    set dir [file join $trim_dir $folder]
+    if {![file isdirectory $dir]} { puts stderr "make_budget: $dir is missing"; exit 1 }
+    set f [trim_figures [file join $dir command.log]]
+    append trim_rows "| $point | [format %.3f [dict get $f sweep_s]] |\
+        [format %.3f [dict get $f search_s]] | [format %.3f [dict get $f run_s]] |\n"
+}
+
+set trim_runs [lsort [glob -nocomplain -type d [file join $trim_dir *]]]
+set trim_total 0.0
+foreach dir $trim_runs {
+    set f [trim_figures [file join $dir command.log]]
+    set trim_total [expr {$trim_total + [dict get $f run_s]}]
+}
+
 # ---- document ---------------------------------------------------------------
 
 puts "# CI budget
@@ -100,4 +149,16 @@ the cores, so a bench's seconds exceed its share of the wall time.
 
 | configuration | bench | runs | seconds |
 |---|---|---|---|
-[string trimright $runs \n]"
+$runs
+## 4. Trim run
+
+The trim bench of mirror prints the seconds of its own steps into the
+command.log of each run, and those of the two nominal points are listed
+in the following table. A whole run also contains the first operating
+point, which the sweep and the search start from.
+
+| point | sweep of 64 codes (s) | search (s) | whole run (s) |
+|---|---|---|---|
+$trim_rows
+The trim bench made [llength $trim_runs] runs, which took
+[format %.1f $trim_total] s together."
