@@ -41,14 +41,19 @@ foreach name $configs {
 # ---- bench runs -------------------------------------------------------------
 
 # A run's seconds run from the writing of its deck to the last write of
-# its log. Tcl's file mtime has whole seconds only, so stat reads them.
+# its log; a command bench's, from its command line to its log. Tcl's file
+# mtime has whole seconds only, so stat reads them.
 set runs ""
 foreach name $configs {
     foreach b [lsort [glob -nocomplain -type d build/signoff/$name/spec/*]] {
         set logs [lsort [glob -nocomplain -type f $b/*/run.log]]
+        set decks [lmap l $logs { file join [file dirname $l] run.sp }]
+        if {[llength $logs] == 0} {
+            set logs [lsort [glob -nocomplain -type f $b/*/command.log]]
+            set decks [lmap l $logs { file join [file dirname $l] command.log.cmd }]
+        }
         set n [llength $logs]
         if {$n == 0} { puts stderr "make_budget: $b holds no run"; exit 1 }
-        set decks [lmap l $logs { file join [file dirname $l] run.sp }]
         if {[catch {exec stat -c %.3Y {*}$decks {*}$logs} times]} {
             puts stderr "make_budget: cannot read the times of $b: $times"
             exit 1

@@ -27,6 +27,17 @@ proc run {tree bench name t0 t1} {
     exec touch -d @[expr {$epoch + $t1}] [file join $dir run.log]
 }
 
+# one run of command bench BENCH, its command line written at T0 and its
+# log at T1
+proc command_run {tree bench name t0 t1} {
+    set dir [file join $tree build signoff one spec $bench $name]
+    write [file join $dir command.log.cmd] "tclsh bench.tcl\n"
+    write [file join $dir command.log] "x = 1\n"
+    set epoch 1767225600
+    exec touch -d @[expr {$epoch + $t0}] [file join $dir command.log.cmd]
+    exec touch -d @[expr {$epoch + $t1}] [file join $dir command.log]
+}
+
 # one trim run of mirror in FOLDER, its command.log copied from the cases
 # or written from TEXT
 proc trim_run {tree folder {case ""} {text ""}} {
@@ -77,6 +88,21 @@ test budget-2 {the checks' seconds and their sum} -body {
     list [regexp -line {^\| one \| spec \| open \| 7.25 \|$} $out] \
         [regexp {sum of the checks'\s+seconds was 7\.8 s} $out] [regexp {was 100 s} $out]
 } -result {1 1 1}
+
+test budget-1b {a command bench's seconds run from its command line to its log} -body {
+    set t [tree command]
+    command_run $t gamma tt_1 0 1.5
+    command_run $t gamma tt_2 5 8.25
+    lassign [budget $t 100 2 "a test run"] rc out
+    list $rc [regexp -line {^\| one \| gamma \| 2 \| 4\.8 \|$} $out]
+} -result {0 1}
+
+test budget-1c {a command bench's run without its command line fails} -body {
+    set t [tree nocmd]
+    command_run $t gamma tt_1 0 1.5
+    file delete [file join $t build signoff one spec gamma tt_1 command.log.cmd]
+    lindex [budget $t 100 2 "a test run"] 0
+} -result 1
 
 test budget-3 {a log older than its deck fails} -body {
     set t [tree older]
