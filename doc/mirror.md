@@ -650,3 +650,146 @@ scaling the first stage's current with Iin. None of the variants was run
 over the full grid of corners, under mismatch, or in the tuning, offset
 and trim rows in the study. Change (a), now in the schematic, runs in
 every row of run R4 (section 6).
+
+## 10. Trim
+
+The trim sets M2's gate to one of the 64 ladder taps, VG2C + (k - 32)
+LSB, and so moves the gain by about 1.2 % a code (section 10.3). The
+bench `trim` finds the code that brings A = Io/Iin nearest 1 at Iin =
+10 nA with VG2C = VC, as the specification's head asks, and measures the
+error left there.
+
+### 10.1 Bench
+
+`benches/trim.tcl` is a command bench of `signoff/mirror.toml`. For each
+corner and sample it runs ngspice twice on the deck `benches/trim.sp`,
+which holds the signoff header and netlist and the mirror's common fixture
+(`benches/mirror_fixture.inc`, where the six code bits are sources that
+the bench sets by `alter`).
+
+1. The first ngspice finds the operating point at code 32 from the
+   fixture's node sets on IN and S, with ngspice's gmin stepping, and
+   writes every node voltage.
+2. The second ngspice loads these voltages as node sets on every node but
+   the device-internal ones, the nodes that a source holds and the tap
+   selector's six inverter outputs, which swap between 0 and VDD with the
+   code. Tcl drives it through a pipe. Each code is a fresh operating
+   point from these node sets, first all 64 codes (the exhaustive sweep),
+   then the codes that the trim search of `sizing/trim_search.tcl` asks
+   for. The search and the sweep therefore see one sample in one process.
+
+Every point is checked as in the other benches (IN within 10 mV of VC,
+S between 0 V and V(IN), Io positive, Iin 10 nA), and an ngspice error
+fails the run. The bench prints the figures listed in the following
+table.
+
+| figure | meaning |
+|---|---|
+| err_pct | 100 \|A - 1\| at the search's code (rows trim_corners, trim_mismatch) |
+| agree | 1 where the search's code is the sweep's least-error code (row trim_search_exact) |
+| code, saturated | the search's code, and 1 where every code lies on one side of 1 |
+| best_code, best_err_pct | the sweep's least-error code and its error |
+| a_code0, a_code63 | A at the ends of the range |
+| trials | codes that the search simulated |
+| fallbacks | operating points that needed gmin or source stepping |
+| sweep_s, search_s, run_s | seconds of the sweep, of the search and of the whole run |
+
+The search brackets the crossing of A = 1 by successive approximation on
+the sign of A - 1, starting from codes 0 and 63, and keeps the better of
+the two bracketing codes. It simulates 8 codes. Its tests are
+`tests/lib_trim_search.test` (43 cases, among them the table of the
+second plan review, on which "the better of the last two trials" would
+pick code 33 where 32 is best).
+
+### 10.2 Convergence of the code sweep
+
+The plan's first form of the sweep was one `.dc` over a code source whose
+bits behavioural sources decoded. On the schematic it took 30 to 118 s
+(second plan review, R1). Two causes were found, both in the bench.
+
+The bits were decoded by `floor()` from a node that itself rounded the
+code. Newton can leave that node a hair below a whole number, and then
+the decoded bit 0 becomes 2 x VDD at even codes. At code 2 the sweep
+gave A = -3.09 at tt, 27 C, a false operating point and not a slow one.
+`benches/trim_select.sp` held the same decoding and now takes every bit
+from the swept source plus half a code.
+
+With the bits right, the warm-started sweep still fell into dynamic gmin
+stepping at 62 to 64 of the 64 codes (31.9 s at tt, 27 C and 38.7 s at
+ss, -40 C), because a change of code that lowers any bit is not solved by
+Newton from the previous point. The following was measured on the
+schematic at tt, 27 C.
+
+- Every raising of bits converged in about 2 Newton iterations. Lowering
+  any bit fell into gmin stepping, with one exception (code 32 to 0).
+- A change of only 0.1 V on the gates of the 32 conducting switches of
+  the selector's first level was enough, while 0.05 V converged in 2
+  iterations.
+- The same change converged at once with the mirror's core or its first
+  stage replaced by ideal parts, and when the mirror's loop was cut off
+  from the selector altogether it still failed. A separate diode in the
+  same deck, stepped from 1 nA to 1 uA, also threw the mirror into gmin
+  stepping.
+- ngspice's options (itl2 up to 500, abstol 1e-12, gmin 1e-12, rshunt,
+  pivtol, pivrel, gminfactor, KLU) did not help, and KLU found the matrix
+  singular at the noise node of a PSP device.
+
+So the mirror's operating point, warm-started with every device-internal
+node at its last value, does not survive the extra Newton iterations that
+a change elsewhere needs. The kit's PSP model has no voltage limiting.
+The deeper cause was not found. An operating point from node sets on the
+circuit's nodes restarts the devices' internal nodes and converges in
+about 18 iterations at every code, which is what the bench does. In the
+run of section 10.3 no point needed gmin stepping (fallbacks = 0 in all
+129 runs). Every point is an independent operating point, so a code's
+gain is the same whichever order the codes are visited in, and the search
+and the sweep agree exactly where they simulate the same code.
+
+The seconds of one run are listed in the following table (the standalone
+runs of `tclsh benches/trim.tcl` on one core at c0b063d for tt, 27 C, and
+three runs side by side for ss, -40 C).
+
+| point | sweep of 64 codes | search | whole run |
+|---|---|---|---|
+| tt, 27 C | 6.0 s | 0.95 s | 8.2 s |
+| ss, -40 C | 8.9 s | 1.3 s | 12.3 s |
+
+The whole run includes the first operating point and the starts of
+ngspice. In run R5 (section 10.3, four runs side by side) the runs took
+7.2 to 14.1 s.
+
+### 10.3 Results on the schematic
+
+Run R5 is `taskset -c 0-3 signoff sim signoff/mirror.toml trim
+--schematic` at c0b063d: the 9 nominal points and 40 mismatch samples at
+tt and each temperature. Every run gave a value. The nominal points are
+listed in the following table.
+
+| corner | -40 C | 27 C | 85 C |
+|---|---|---|---|
+| tt | 0.0130 % | 0.0131 % | 0.0066 % |
+| ss | 0.0126 % | 0.0125 % | 0.0013 % |
+| ff | 0.0137 % | 0.0141 % | 0.0331 % |
+
+Every nominal point picks code 32, whose tap is VG2C itself. A(32) lies
+within 0.034 % of 1, which shows that the mirror's own systematic error is
+far below a step. A(0) and A(63) span 0.581 to 1.692 at ss, -40 C and
+0.736 to 1.345 at ff, 85 C.
+
+The samples are summarised in the following table.
+
+| temperature | worst error | codes chosen | agree |
+|---|---|---|---|
+| -40 C | 0.795 % | 26 to 40 | 40 of 40 |
+| 27 C | 0.626 % | 26 to 39 | 40 of 40 |
+| 85 C | 0.518 % | 26 to 39 | 40 of 40 |
+
+So trim_corners (2 %), trim_mismatch (2 %, every sample) and
+trim_search_exact are met on the schematic. The codes stay at least 6
+codes from either end of the range at every sample, and the worst error
+stays below half a step, as the residue of a step of 1.2 to 1.6 % should.
+
+`tests/trim_step_hand.tcl` compares the bench's step with the sizing
+package at tt, 27 C: A(33)/A(32) is 1.2418 % a code against exp(LSB /
+n UT) - 1 = 1.2492 %, and the mean step over the range is the same
+(miss -0.59 %, limit 10 %).
