@@ -35,18 +35,9 @@ Blg   LG   0   V = v(LGA) + (v(LGB) - v(LGA))*v(T)/v(TN)
 Bin   0    IN  I = exp(2.302585092994046*v(LG))
 Cin   IN   VSS 1p
 
-* ---- trim code -------------------------------------------------------------
-* code 32 (T5 high); the trim bench sets each bit by alter
-VT0   T0   0   dc 0
-VT1   T1   0   dc 0
-VT2   T2   0   dc 0
-VT3   T3   0   dc 0
-VT4   T4   0   dc 0
-VT5   T5   0   dc {vdd}
-
 * ---- cell -------------------------------------------------------------------
-* SO and S joined
-Xdut  VDD VSS IN OUT VC VG2C IBIAS S S T0 T1 T2 T3 T4 T5 mirror
+* SO and S joined, trim code 32 (T5 high)
+Xdut  VDD VSS IN OUT VC VG2C IBIAS S S VSS VSS VSS VSS VSS VDD mirror
 
 * near the working point, away from the false one at IN low
 .nodeset v(IN)=1.2 v(S)=0.7

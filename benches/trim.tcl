@@ -46,9 +46,10 @@ proc ::trimbench::prepare {folder header netlist nodesets} {
     }
     file mkdir $folder
     file copy -force [file join [::trimsel::kitdir] .spiceinit] [file join $folder .spiceinit]
-    foreach name {trim.sp mirror_fixture.inc} {
-        file copy -force [file join $here $name] [file join $folder $name]
-    }
+    file copy -force [file join $here trim.sp] [file join $folder trim.sp]
+    set fh [open [file join $folder mirror_fixture.inc] w]
+    puts -nonewline $fh [fixture]
+    close $fh
     set fh [open [file join $folder trim_header.sp] w]
     puts $fh ".include [file normalize $header]"
     puts $fh ".include [file normalize $netlist]"
@@ -56,6 +57,27 @@ proc ::trimbench::prepare {folder header netlist nodesets} {
     set fh [open [file join $folder trim_nodeset.inc] w]
     puts -nonewline $fh $nodesets
     close $fh
+}
+
+# the mirror's fixture with the code bits on sources that alter can set
+# The other benches keep the bits tied to VSS and VDD: with sources there,
+# tune6 at tt, -40 C no longer converged.
+proc ::trimbench::fixture {} {
+    variable here
+    set path [file join $here mirror_fixture.inc]
+    if {[catch {open $path} fh]} { fail "cannot read $path" }
+    set text [read $fh]
+    close $fh
+    set tied {VSS VSS VSS VSS VSS VDD mirror}
+    set lines [regexp -all -inline -line "^Xdut .* $tied\\s*\$" $text]
+    if {[llength $lines] != 1} { fail "$path has [llength $lines] cell lines with code 32 tied, not one" }
+    set line [lindex $lines 0]
+    set sources ""
+    for {set b 0} {$b < 6} {incr b} {
+        append sources [format "VT%d   T%d   0   dc %s\n" $b $b [expr {$b == 5 ? "{vdd}" : 0}]]
+    }
+    set cell [string map [list $tied {T0 T1 T2 T3 T4 T5 mirror}] $line]
+    return [string map [list $line "$sources$cell"] $text]
 }
 
 # ---- ngspice pipe -----------------------------------------------------------

@@ -3,7 +3,9 @@ Design review: cases held for the plan
 
 Cases from reviews of the plan that held, each in brief with what the
 project did with it. The first round's findings (L1 to B3, *Design review of
-the plan of record*) are answered row by row in ``doc/review.md``.
+the plan of record*) are answered row by row in ``doc/review.md``. The
+findings R1 to R5 of the second review are answered in the table at the
+end of this page.
 
 Second review of the plan
 -------------------------

@@ -664,8 +664,11 @@ error left there.
 `benches/trim.tcl` is a command bench of `signoff/mirror.toml`. For each
 corner and sample it runs ngspice twice on the deck `benches/trim.sp`,
 which holds the signoff header and netlist and the mirror's common fixture
-(`benches/mirror_fixture.inc`, where the six code bits are sources that
-the bench sets by `alter`).
+(`benches/mirror_fixture.inc`). In its copy of the fixture the bench puts
+the six code bits of the cell line on sources that `alter` can set. The
+other benches keep them tied to VSS and VDD, because with the sources in
+their decks tune6 at tt, -40 C no longer converged (it ran 16 minutes
+without an answer, against 20 s with the bits tied).
 
 1. The first ngspice finds the operating point at code 32 from the
    fixture's node sets on IN and S, with ngspice's gmin stepping, and
