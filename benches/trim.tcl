@@ -110,7 +110,7 @@ proc ::trimbench::send {text} {
     puts $chan "echo $marker"
     flush $chan
     set out ""
-    for {set n 0} {$n < $lines_max} {incr n} {
+    for {set n 0} {$n <= $lines_max} {incr n} {
         if {[gets $chan line] < 0} {
             set tail [join [lrange [split $out \n] end-10 end] "\n"]
             catch {close $chan}
@@ -144,9 +144,10 @@ proc ::trimbench::nodesets {path} {
     close $fh
     if {[llength $lines] != 2} { fail "$path holds [llength $lines] lines, not a header and one row" }
     lassign $lines names values
-    if {[llength $names] != [llength $values] || [llength $names] < 10} {
+    if {[llength $names] != [llength $values]} {
         fail "$path: [llength $names] names against [llength $values] values"
     }
+    if {[llength $names] < 10} { fail "$path holds [llength $names] nodes, too few for the mirror" }
     set held {vdd vss vc out t tn g2a g2b lga lgb vg2c lg t0 t1 t2 t3 t4 t5}
     set out ""
     set kept 0
@@ -174,7 +175,7 @@ proc ::trimbench::code_lines {k} {
     variable codes
     variable bits
     variable vdd
-    if {![string is integer -strict $k] || $k < 0 || $k >= $codes} {
+    if {![regexp {^(0|[1-9][0-9]?)$} $k] || $k >= $codes} {
         fail "code '$k' is not in 0..[expr {$codes - 1}]"
     }
     set text ""

@@ -168,7 +168,7 @@ test nodesets-ten-names "ten names pass, nine fail" -body {
     set kept [regexp -all -line {^\.nodeset} [::trimbench::nodesets [file join $work op_ten.txt]]]
     catch {::trimbench::nodesets [file join $work op_nine.txt]} err
     list $kept $err
-} -match glob -result {6 {trim: *op_nine.txt: 9 names against 9 values}}
+} -match glob -result {6 {trim: *op_nine.txt holds 9 nodes, too few for the mirror}}
 
 test nodesets-large "1000 V passes, 1000.1 V of either sign fails" -body {
     set out {}
