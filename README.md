@@ -37,13 +37,25 @@ signoff compares the project's copy of the lock with it.
   ports `VDD VSS IN OUT VC VG2C IBIAS SO S T0..T5`): mirror_core, the OTA,
   the input clamp, the ladder's copies of IBIAS, the ladder and the tap
   selector. It is listed in `signoff/mirror.toml` without a layout, so its
-  rows run on the schematic and stay pending; datasheet `doc/mirror.md`.
+  rows run on the schematic as `ROW/schematic` items, which must pass: the
+  pending list excuses only each row's layout item. Datasheet
+  `doc/mirror.md`.
   The clamp (a PMOS with source on IN, gate on VC and drain on the OTA's
   output G) keeps IN below the 3.3 V rating when Iin steps up faster than
   the OTA can follow and at power-up (second plan review, case 1). Its
   leakage is counted in the linearity budget, and the `step` bench prints
   the peak V(IN) and the dip of Io for upward steps; an upward step with
   a fast edge still cuts Io off for a while (`signoff/pending`).
+- The trim: the bench `trim` (`benches/trim.tcl`, a command bench that
+  drives one ngspice through a pipe) runs every code as an operating point
+  and then the trim search of `sizing/trim_search.tcl` (successive
+  approximation on the sign of A - 1, the better of the bracketing pair),
+  and prints the post-trim error and whether the search agrees with the
+  exhaustive sweep (`doc/mirror.md`, section 10).
+- Planted faults (`tests/faults/`, `[[fault]]` entries of
+  `signoff/mirror.toml`, each planted by signoff in a copy): M2 W halved
+  (fails trim_corners) and the OTA's compensation capacitor removed (fails
+  phase_margin_1n and phase_margin_tuning_ends).
 - Its sub-circuits, drawn in xschem: `mirror_ota` (the two-stage amplifier
   that holds IN at VC, with rows of its own for the first stage's gain and
   the offset, stretch until it has a layout; its design study is
@@ -62,8 +74,9 @@ signoff compares the project's copy of the lock with it.
   kit's models, 9 corner and temperature points). `make sizing-report`
   writes the datasheet `doc/sizing.md` from it; a test checks that the
   committed one is current.
-- Planned (see `signoff/pending`): the mirror's layout and its trim
-  search; a tunable OTA, a gm-C low-pass and the hand-over views.
+- Planned (see `signoff/pending`): the layouts of `mirror_ota`, the trim
+  ladder and selector and the whole mirror; a tunable OTA, a gm-C low-pass
+  and the hand-over views.
 
 ## Sign-off
 
@@ -110,9 +123,11 @@ xschem 3.4 with the kit's xschemrc (schematics, netlists), ngspice 45 with
 the kit's `.spiceinit` and models (benches, run by `signoff`), tclsh 8.6
 with tcllib (tcltest), GNU make. `PDK_ROOT` is `/opt/pdk`; the Makefile sets
 `PDK=ihp-sg13g2` (the machine's default `PDK` names another kit).
-The benches are plain ngspice decks run by `signoff`, except the device
-characterisation, which `sizing/char.tcl` runs in ngspice itself because
-`signoff sim` refuses a bench that holds none of a configuration's cells.
+The benches are plain ngspice decks run by `signoff`, except the trim
+bench, a Tcl command that `signoff` runs once a corner and sample, and the
+device characterisation, which `sizing/char.tcl` runs in ngspice itself
+because `signoff sim` refuses a bench that holds none of a configuration's
+cells.
 CACE is not used yet (the datasheet is a later release,
 `r3:view:datasheet` in the pending list).
 
