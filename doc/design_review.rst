@@ -42,3 +42,67 @@ Second review of the plan
    The study found no change within the architecture that meets the row at
    a 1 ns edge. The row ``step_io_dip`` records the miss, and
    ``r1:mirror:schematic`` in the pending list stays open on it.
+
+Second review of the plan: findings R1 to R5
+--------------------------------------------
+
+The following table answers each finding of the second review (*Design
+review of the plan of record*, section "Second review: after the whole
+mirror schematic") with what the project did and the run or test that
+shows it. Run R5 and run R6 are named in *mirror*, sections 10.3 and 6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 40 24
+
+   * - #
+     - finding
+     - answer
+     - run or test
+   * - R1
+     - The trim sweep falls into gmin stepping where the selector drives
+       M2's gate (30 to 118 s a sweep).
+     - Two causes in the bench, both removed there (*mirror*, section
+       10.2). The bits were decoded by ``floor()`` from a rounded node,
+       so bit 0 went to 2 x VDD at even codes and the sweep landed on
+       false points (A = -3.09 at code 2, tt, 27 C). With the bits right,
+       a warm-started ``.dc`` still fell into gmin stepping wherever a
+       bit falls, because the mirror's operating point does not survive
+       the Newton iterations that the switches need (measured, not
+       explained further). Each code is now a fresh operating point from
+       node sets on every circuit node of the sample's own code-32
+       solution: no point of the 129 runs needed gmin stepping. The
+       same flawed decoding in ``benches/trim_select.sp`` is mended.
+     - One run: sweep 6.0 s and search 0.95 s at tt, 27 C, 8.9 s and
+       1.3 s at ss, -40 C (*mirror*, section 10.2; *CI budget*,
+       section 4); run R5.
+   * - R2
+     - "The better of the last two codes" misses the best code.
+     - The search (``sizing/trim_search.tcl``) brackets the crossing and
+       keeps the better of the bracketing pair. On the review's table it
+       picks 32 where the last-two rule gives 33.
+     - ``tests/lib_trim_search.test`` (43 cases); trim_search_exact met
+       in 120 of 120 samples, and the 9 nominal points agree too (run
+       R5).
+   * - R3
+     - step_io_dip turns binding at layout with no pending key.
+     - The locked pending row ``mirror:spec:step_io_dip*`` is in
+       ``signoff/pending``. The row stays a stretch row until the layout
+       exists, when it gets ``out_of_reach`` with the three records of
+       *mirror*, section 9.
+     - Not shown yet: the layout's landing (R2b).
+   * - R4
+     - The loop's margin at 100 pA is least at gain 0.1, which no row
+       prints.
+     - Own stretch row ``phase_margin_100p_low`` (100 pA, gain 0.1, the
+       three temperatures at every corner).
+     - Run R6: R4_FIGURE.
+   * - R5
+     - A schematic regression of a met row passes CI.
+     - Every row met on the schematic keeps a pending key for its own
+       (layout) item only, so a ``/schematic`` miss fails the verdict.
+       The fault "OTA compensation cap removed" is two ``[[fault]]``
+       entries (phase_margin_1n and phase_margin_tuning_ends, each
+       failing at all its points; phase_margin_1u holds at 58.9 degrees
+       or more without C_G), and "M2 W halved" one (trim_corners).
+     - R5_SCRATCH

@@ -318,7 +318,7 @@ monotonic.
 The cell is listed in `signoff/mirror.toml` with no layout yet, so each
 locked row runs on the schematic at tt, ss and ff, each at -40, 27 and
 85 C, and stays on the pending list until the layout exists. The figures
-below come from run R4 (section 7), in which every run of every row gave
+below come from run R6 (section 7), in which every run of every row gave
 a value. The following table gives each locked row.
 
 | row | limit | points | worst | where | state |
@@ -331,13 +331,16 @@ a value. The following table gives each locked row.
 | phase_margin_1n | 45 deg | 27 | 66.4 deg | ff, 85 C, gain 0.1 | met |
 | phase_margin_1u | 45 deg | 27 | 89.5 deg | ff, 85 C, gain 0.1 | met |
 | phase_margin_tuning_ends | 45 deg | 18 | 86.1 deg | ff, 85 C, gain 0.03 | met |
+| trim_corners | 2 % | 9 | 0.0331 % | ff, 85 C | met |
+| trim_mismatch | 2 % | 3 x 40 samples | 0.795 % | tt, -40 C, sample 17 | met |
+| trim_search_exact | 1 | 3 x 40 samples | 1 in every sample | | met |
 | quiescent | 10 uA | 9 | 4.79 uA | ff, -40 C | met |
 | settling (stretch) | 10 us | 9 | 2762 us | ss, 85 C | missed |
 | phase_margin_wide (stretch) | 45 deg | 18 | 29.2 deg | ff, 27 C, 100 pA | missed |
 | linearity_unity_wide (stretch) | 1 % | 9 | 0.258 % | ff, 85 C | met |
 | tuning_six_decades (stretch) | 1 V | 9 | 0.546 V | ss, 85 C | met |
 
-The trim rows wait for the trim search. Settling is slew-limited by the
+The trim rows are described in section 10. Settling is slew-limited by the
 first stage's few-nA tail, as planned. The margin at 100 pA is that of a
 loop whose pole at IN falls ten times lower than at 1 nA.
 
@@ -348,6 +351,7 @@ are described in *mirror_ota: first design study*, section 11.
 
 | row | cell | limit | points | worst | where | state |
 |---|---|---|---|---|---|---|
+| phase_margin_100p_low | mirror | 45 deg | 9 | 23.1 deg | ff, 85 C | missed |
 | step_vin_peak | mirror | 3.3 V | 54 | 2.507 V | ss, -40 C, 1 nA to 1 uA, gain 0.1 | met |
 | step_io_dip | mirror | 1 % | 36 | 3097 % | ff, -40 C, 1 nA to 1 uA, gain 0.1 | missed |
 | ota_gain | mirror_ota | 70 dB | 36 | 76.58 dB | ff, 85 C, 1 nA, gain 0.03 | met |
@@ -357,6 +361,15 @@ The dip misses at every point, so an upward step with a 1 ns edge cuts Io
 off (section 3). The miss is kept open under `r1:mirror:schematic` in the
 pending list. The best case is 74.2 % (ff, -40 C, 10 nA to 100 nA, gain
 10).
+
+The row phase_margin_100p_low prints the loop's margin at 100 pA and gain
+0.1, where it is least: 23.1 to 27.4 degrees over the nine points, against
+29.2 degrees at gain 1 in the locked stretch row. It is a stretch row, as
+the plan's current-adaptive first stage is to raise it.
+
+Every figure of run R6 that run R4 also made is the same to the digits
+given here. Between the two runs the trim bench, the fault entries and
+the new stretch row were added, and the other benches did not change.
 
 Moving the clamp's drain from VSS to G (run R3 against R4) changed no
 locked row by more than 0.0013 % of linearity or 10 uV of the clamp row,
@@ -383,6 +396,8 @@ with ngspice-45 and xschem 3.4.7, one thread an ngspice run.
 | R2 | `taskset -c 0,1 tclsh benches/mirror_op.tcl mismatch tt 27 40` | afc4b2a |
 | R3 | `taskset -c 0-5 signoff run signoff/mirror.toml -j 6` (421 s on 6 cores) | 8f6e24e |
 | R4 | `taskset -c 2-7 signoff run signoff/mirror.toml -j 6` (443 s on 6 cores) | ee6a8d6 |
+| R5 | `taskset -c 0-3 signoff sim signoff/mirror.toml trim --schematic` | c0b063d |
+| R6 | `taskset -c 0-3,6,7 signoff run signoff/mirror.toml -j 6` (spec 778 s, faults 91 s, on 6 cores) | 28ed847 |
 
 `tests/lib_mirror_top.test` (37 tests, about 6 s) netlists the mirror into
 build/mirror_top and checks its ports, its instances and their nodes, the
@@ -406,14 +421,17 @@ listed in the following table.
 | `tests/mirror_loop_hand.tcl` | the loop bench at tt, 27 C, 1 nA, gain 0.1 against the loop arithmetic (section 4.2) |
 | `tests/lib_ota_ol.test`, `tests/ota_gain_hand.tcl` | the ota_ol bench's checks, and its A1 against gm times the output resistance |
 | `tests/lib_step_study.test` | the netlist edits, waveform reading and dip of the step study (section 9) |
+| `tests/lib_trim_search.test` | the trim search on made-up tables of A against the code (section 10.1) |
+| `tests/lib_trim_bench.test` | the trim bench's parts and whole runs on a behavioural stand-in, each check just inside and past its limit |
+| `tests/trim_step_hand.tcl` | the trim bench's gain step at tt, 27 C against exp(LSB / n UT) (section 10.3) |
 
 ## 8. Not checked here
 
 - The operating point bench runs only at Iin = 10 nA and gain near 1.
 - The op converges by its node sets and the default tolerances only.
-  A warm start from the code-32 solution (all node voltages as node sets)
-  was not tried, and a point that lands on a false solution is refused,
-  not retried.
+  A point that lands on a false solution is refused, not retried. (The
+  trim bench of section 10 starts every code from the code-32 solution's
+  node voltages as node sets.)
 - The p cascode bias PC sits at 1.47 V at tt, 27 C, and L64 must stay
   below about PC plus a threshold. The tune and tune6 benches move VG2C
   by up to 0.27 V and the rows hold, but the bias was not checked at the
@@ -796,3 +814,38 @@ stays below half a step, as the residue of a step of 1.2 to 1.6 % should.
 package at tt, 27 C: A(33)/A(32) is 1.2418 % a code against exp(LSB /
 n UT) - 1 = 1.2492 %, and the mean step over the range is the same
 (miss -0.59 %, limit 10 %).
+
+### 10.4 Planted faults
+
+Two faults of the plan are `[[fault]]` entries of `signoff/mirror.toml`.
+signoff plants each patch of `tests/faults/` in a copy of the project,
+rebuilds what it touches and runs the row it names. In run R6 each was
+caught, as listed in the following table.
+
+| fault | patch touches | fails | figure under the fault |
+|---|---|---|---|
+| M2 W halved | M2 in `xschem/mirror_core.sch` and `blocks/mirror_core.tcl` | trim_corners | 15.4 to 32.7 %, code 63 saturated at all 9 points |
+| OTA compensation cap removed | C_G in `xschem/mirror_ota.sch` | phase_margin_1n | -34.1 to -3.3 degrees, all 27 points |
+| same | same | phase_margin_tuning_ends | -19.3 to 24.6 degrees, all 18 points |
+
+M2 W halved turns 10 of M2's 20 two-finger units into in-pattern dummies
+(gate VSS, drain S), in the layout and the schematic alike, so LVS of
+`mirror_core` still passes under it and the centroids stay put. A(32) is
+then 0.49994 at tt, 27 C. Every code lies below unity gain, so the search
+ends at code 63 with its saturated flag. The error there is given per
+point in the following table (run R6).
+
+| corner | -40 C | 27 C | 85 C |
+|---|---|---|---|
+| tt | 18.14 % | 26.69 % | 31.13 % |
+| ss | 15.42 % | 24.74 % | 29.55 % |
+| ff | 20.85 % | 28.65 % | 32.73 % |
+
+The least, 15.4 % at ss, -40 C, agrees with the margin of the sizing
+package, whose least margin past the range is also at ss, -40 C. Only
+this one way of halving W was run. Halving the width of every finger
+instead, the plan's second way, was not run. Without C_G,
+phase_margin_1u still holds (58.9 degrees or more, `signoff sim
+signoff/mirror.toml loop --schematic` on a patched copy of 1ff1fd2), so
+it has no entry.
+

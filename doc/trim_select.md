@@ -121,6 +121,12 @@ ideal elements only, as follows.
   the ladder.
 - T0 to T5 come from behavioural sources that decode the swept code
   (0 to 63) into 0 V and 3.3 V levels, and one `.dc` covers all 64 codes.
+  Each bit is taken from the swept source plus half a code. Until commit
+  6339e13 the bits were taken from a node that rounded the code, which can
+  lie a hair below a whole number, and bit 0 then reads 2 x VDD at an even
+  code. The figures below, from before that commit, show no sign of it (the
+  selected tap matched its code at every code), and `tests/lib_trim_select.test`
+  passes on the mended bench.
 - M2's gate is a 400/1 um sg13_hv_nmos (40 fingers) with its drain at
   1.2 V and its source at 0.7 V.
 - At code 32 a second `.dc` pulls 0 and 1 nA from OUT, which gives the
