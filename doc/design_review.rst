@@ -96,7 +96,8 @@ shows it. Run R5 and run R6 are named in *mirror*, sections 10.3 and 6.
        prints.
      - Own stretch row ``phase_margin_100p_low`` (100 pA, gain 0.1, the
        three temperatures at every corner).
-     - Run R6: R4_FIGURE.
+     - Run R6: 23.1 to 27.4 degrees over the nine points, least at ff,
+       85 C (23.13 degrees), so the stretch row misses.
    * - R5
      - A schematic regression of a met row passes CI.
      - Every row met on the schematic keeps a pending key for its own

@@ -148,8 +148,8 @@ $checks
 ## 3. Bench runs
 
 The runs of each bench (corners x points x samples) and the seconds of
-all of them together, each from the writing of its deck to the last write
-of its log, are listed in the following table. Runs go side by side on
+all of them together, each from the writing of its deck (or command line)
+to the last write of its log, are listed in the following table. Runs go side by side on
 the cores, so a bench's seconds exceed its share of the wall time.
 
 | configuration | bench | runs | seconds |
