@@ -106,4 +106,9 @@ shows it. Run R5 and run R6 are named in *mirror*, sections 10.3 and 6.
        entries (phase_margin_1n and phase_margin_tuning_ends, each
        failing at all its points; phase_margin_1u holds at 58.9 degrees
        or more without C_G), and "M2 W halved" one (trim_corners).
-     - R5_SCRATCH
+     - A scratch copy with C_G shrunk tenfold (81.6 um to 25.8 um on a
+       side), not committed: ``taskset -c 2-7 signoff run
+       signoff/mirror.toml -j 6 --only spec`` on the content of 1b8107e
+       fails ``phase_margin_1n/schematic`` at all 27 points (17.5 to
+       42.4 degrees), which no pending row excuses, and ends SIGNOFF
+       FAIL. The three fault entries are caught in run R6.
