@@ -842,9 +842,13 @@ point in the following table (run R6).
 | ff | 20.85 % | 28.65 % | 32.73 % |
 
 The least, 15.4 % at ss, -40 C, agrees with the margin of the sizing
-package, whose least margin past the range is also at ss, -40 C. Only
-this one way of halving W was run. Halving the width of every finger
-instead, the plan's second way, was not run. Without C_G,
+package, whose least margin past the range is also at ss, -40 C. The
+plan's second way, every finger of M2 at half width (200/1 um in 40
+fingers of 5 um), was run once on the schematic of a scratch copy of
+60c5f50 (`taskset -c 2-7 signoff sim signoff/mirror.toml trim --schematic
+--samples 0`, not an entry). It also saturates at code 63 at all 9
+points, with 11.98 % at ss, -40 C to 30.41 % at ff, 85 C, so it fails the
+row as well, by less. Without C_G,
 phase_margin_1u still holds (58.9 degrees or more, `signoff sim
 signoff/mirror.toml loop --schematic` on a patched copy of 1ff1fd2), so
 it has no entry.
