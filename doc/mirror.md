@@ -737,9 +737,10 @@ from the swept source plus half a code.
 
 With the bits right, the warm-started sweep still fell into dynamic gmin
 stepping at 62 to 64 of the 64 codes (31.9 s at tt, 27 C and 38.7 s at
-ss, -40 C), because a change of code that lowers any bit is not solved by
+ss, -40 C, the same scratch decks), because a change of code that lowers any bit is not solved by
 Newton from the previous point. The following was measured on the
-schematic at tt, 27 C.
+schematic at tt, 27 C, with scratch decks built from the signoff deck of
+the iq bench at 096ac6d (not committed), one ngspice-45 run each.
 
 - Every raising of bits converged in about 2 Newton iterations. Lowering
   any bit fell into gmin stepping, with one exception (code 32 to 0).
