@@ -109,8 +109,9 @@ with `N passed, N failed`.
 signoff starts its simulations on every core that the run is given; the
 own tests run one at a time. To share a machine, pin a run to some cores,
 for example `taskset -c 0,1 make test`. One clean-clone `.ci/run` took
-1410 s on 2 cores at fc154c1 (`doc/budget.md`, with the seconds of every
-check and bench), against the plan's limit of 3600 s. Magic's output goes to
+3324 s on 2 cores at 60c5f50 (`doc/budget.md`, with the seconds of every
+check and bench), against the plan's limit of 3600 s. The trim bench's 129
+runs are the largest share (1944 s of run time). Magic's output goes to
 `build/log/layout_*.log` and each signoff run's to `build/log/signoff_*.log`.
 
 ## Tools
