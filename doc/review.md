@@ -20,4 +20,4 @@ The following table gives each finding and its state.
 | O3 | the paper's delay expression does not fit | `sizing/delay.tcl` computes tau = UT (Cp + (Av + 1) c12)/((Av + kappa) Ic) with M1's c12 and c11 from the characterisation. The `.tran` bench `delay_ideal` on the mirror_core schematic (amplifier of gain Av, no pole, Cp = 1 pF, Iin 0.1 Ic to Ic) gives td within 0.6 % of it at Av 30 and 300 and Ic 10 nA and 100 nA (1.828 us against 1.839 us at Av 30, 10 nA); the paper's form is 4.0 times short at Av 30 and 29 times at Av 300, a listed miss (`tclsh tests/delay_hand.tcl` and `tests/delay_paper_hand.tcl` at e860851). The review's 185 to 190 ns was not reproduced: this bench gives 1.83 us at 10 nA and 184 ns at 100 nA (Av 30). On the whole mirror's schematic the step is slew-limited, not delay-limited: the `settle` stretch row reads 1773 to 2762 us against 10 us (`signoff run signoff/mirror.toml` on the content of ee6a8d6, *mirror*, section 6), because the first stage's tail of a few nA slews C_G at about 0.2 V/ms | answered: the real mirror's settling is set by the first stage's slew, not by td |
 | B1 | trim budget left out the OTA's offset | the OTA's input pair is drawn as `common_centroid_pair` at 100 um2 a device (`ccp_n100_ring`, `ccp_p100_nring`); hand sigma(Vos) 0.990 mV (nmos) and 0.637 mV (pmos) from the kit's delvto; 40 extracted samples give 0.973 mV and 0.550 mV, and the rows `pair_offset_mismatch_n` and `_p` hold mean -/+ 3 sigma within +-4.08 mV and +-2.63 mV (clean-clone `.ci/run` at e3d7d8d; datasheet *Common-centroid pair and NWell guard ring*, sections 6 and 7). The budget is product code (`sizing::trim::budget`; *Sizing of the trimmable mirror*, section 7): M1/M2 at 400 um2, input pair and load at 100 um2, AVT 9.9 mV um, sigma_tot 1.485 mV; the expected worst of 40 samples (2.43 sigma) plus half a step stays 6.47 mV inside the upward range less 3 steps at the tightest point (ff, 85 C). The whole OTA's offset is a row of its own (`ota_offset`, 40 samples at tt, mean +/- 3 sigma within +/-8.5 mV, the limit worked out from the trim range less 3 steps, half a step and 3 sigma of M1/M2): -3.31 to 3.56 mV at -40, 27 and 85 C (`signoff run signoff/mirror.toml` on the content of ee6a8d6, *mirror*, section 6); sigma 1.02 to 1.05 mV on the schematic (`signoff sim signoff/mirror.toml ota_ol --schematic` at 343eb15) The trim bench over the 40 samples at tt: every sample trims to within 0.795 % (worst at -40 C), on codes 26 to 40, at least 6 codes inside either end of the range (`signoff run signoff/mirror.toml` on the content of 28ed847, *mirror*, section 10.3) | answered on the schematic; the extracted mirror in R2b |
 | B2 | fault "M2 W halved" still trimmable at -40 C | the trim ladder `rpl_64_1x1285` (64 rppd units of 400 Ohm, I_L = 1 uA) is signed off; its step is 0.3666 to 0.4341 mV (row `ladder_step`, clean-clone `.ci/run` at e3d7d8d). `sizing::trim` models the unit from the kit's rppd card (sheet resistance by corner, tc1, tc2, end resistance and its own tc) within 3.3e-6 of the ladder bench at all nine points (`tests/trim_hand.tcl`). With n characterised at the source's working height, the fault needs n UT ln 2 = 17.05 to 27.16 mV against an upward range of 11.36 to 13.46 mV: it lies past the range at all nine points, least by 3.78 mV at ss, -40 C (*Sizing of the trimmable mirror*, section 7). This assumes that halving W halves the specific current exactly. The fault is a `[[fault]]` entry: with 10 of M2's 20 two-finger units turned into in-pattern dummies, the search saturates at code 63 at all 9 points and trim_corners fails with 15.4 % (ss, -40 C) to 32.7 % (ff, 85 C) (`signoff run signoff/mirror.toml` on the content of 28ed847, *mirror*, section 10.4) The second way, every finger at half width, run once on a scratch schematic: saturated at code 63 at all 9 points, 11.98 % (ss, -40 C) to 30.41 % (*mirror*, section 10.4) | answered on the schematic |
-| B3 | CI estimate left out stretch rows, faults, a second sign-off | *CI budget*: measured seconds of each check and each bench of this release's `signoff run`s and the wall time of `.ci/run`, with the whole mirror's schematic rows, stretch rows and own rows: 1410 s on 2 cores against the 3600 s limit (clean-clone `taskset -c 0,1 .ci/run` at fc154c1); `make test` runs each configuration once | in part: the extracted mirror, the trim rows and the faults are not in it yet (R2a, R2b) |
+| B3 | CI estimate left out stretch rows, faults, a second sign-off | *CI budget*: measured seconds of each check and each bench of this release's `signoff run`s and the wall time of `.ci/run`, with the whole mirror's schematic rows, stretch rows, own rows, the 129 trim runs and the three fault entries: 3324 s on 2 cores against the 3600 s limit (clean-clone `taskset -c 0,1 .ci/run` at 60c5f50; 1410 s at fc154c1 before the trim rows and faults); `make test` runs each configuration once | in part: the extracted mirror is not in it yet (R2a, R2b), and the margin left is 276 s |
