@@ -200,7 +200,7 @@ proc ::trimbench::value {text name} {
 }
 
 # operating point at code K: dict of a, io, vin, vs
-# A point whose IN is not held at VC, whose S lies outside 0 to VC or
+# A point whose IN is not held at VC, whose S lies outside 0 to V(IN) or
 # whose Io is not positive is the loop's false solution and fails.
 proc ::trimbench::point {k} {
     variable vc
