@@ -26,28 +26,28 @@ proc ::sautune::pin {name layer x0 y0 x1 y1 idx {class inout}} {
 }
 
 # via stack centred on (x,y)
-# Magic writes one 0.19 um cut into the drawn via area.
+# KIND is v and the via levels from the bottom, v1 (Metal1 to Metal2) to
+# v4 (Metal4 to Metal5): v1, v12, v234 and so on. Magic writes one 0.19 um
+# cut into each drawn via area.
 proc ::sautune::via {kind x y} {
-    # The pads are 0.40 um square to give the surrounds V1.c1 and V2.c1 and
-    # the Metal2 minimum area M2.d (0.144 um2).
+    # The pads are 0.40 um square to give the surrounds V1.c1 and Vn.c1 and
+    # the metal minimum area Mn.d (0.144 um2).
     set h 0.13
     set p 0.20
-    switch -- $kind {
-        v1 {
-            rect m1 [expr {$x-$p}] [expr {$y-$p}] [expr {$x+$p}] [expr {$y+$p}]
-            rect m2 [expr {$x-$p}] [expr {$y-$p}] [expr {$x+$p}] [expr {$y+$p}]
-            rect via1 [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
+    if {![regexp {^v([1-4]+)$} $kind -> levels]} {
+        error "via: unknown kind '$kind' (v and via levels 1 to 4, such as v1, v12 or v234)"
+    }
+    set last 0
+    foreach k [split $levels ""] {
+        if {$k != $last + 1 && $last != 0} {
+            error "via: kind '$kind' skips or repeats a level"
         }
-        v2 {
-            rect m2 [expr {$x-$p}] [expr {$y-$p}] [expr {$x+$p}] [expr {$y+$p}]
-            rect m3 [expr {$x-$p}] [expr {$y-$p}] [expr {$x+$p}] [expr {$y+$p}]
-            rect via2 [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
-        }
-        v12 {
-            via v1 $x $y
-            via v2 $x $y
-        }
-        default { error "via: unknown kind '$kind' (v1, v2 or v12)" }
+        set last $k
+        set lower m$k
+        set upper m[expr {$k + 1}]
+        rect $lower [expr {$x-$p}] [expr {$y-$p}] [expr {$x+$p}] [expr {$y+$p}]
+        rect $upper [expr {$x-$p}] [expr {$y-$p}] [expr {$x+$p}] [expr {$y+$p}]
+        rect via$k [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
     }
 }
 

@@ -99,6 +99,33 @@ test ext-3 {L 0.452 um, W 1.002 um (off the grid): refused, or layout = netlist}
     return "layout W/L $sizes, netlist $net"
 } -match regexp -result {^(refused|match)$}
 
+# ---- via stacks -------------------------------------------------------------
+
+test via-1 {via v1234 from Metal1 to Metal5 beside a v1: DRC clean} -body {
+    drawn_drc via_a {
+        ::sautune::newcell via_a
+        ::sautune::via v1234 0 0
+        ::sautune::via v1 1.0 0
+    }
+} -result 0
+
+test via-2 {via v1234: a Metal1 wire's net reaches Metal5 through every via} -body {
+    ::sautune::newcell via_b
+    ::sautune::via v1234 0 0
+    ::sautune::rect m1 -3 -0.1 0 0.1
+    box values -2.9u -0.05u -2.9u -0.05u
+    select net
+    lindex [what -list] 0
+} -result {metal1 via1 metal2 via2 metal3 via3 metal4 via4 metal5}
+
+test via-3 {kinds that skip a level or name none are refused} -body {
+    set out {}
+    foreach k {v13 v5 v21 v via1} {
+        lappend out [catch {::sautune::via $k 0 0}]
+    }
+    set out
+} -result {1 1 1 1 1}
+
 # ---- blocks/layout.tcl stops the build --------------------------------------
 
 # The cell list tests/cases/refused_list.tcl is drawn in a scratch root
