@@ -52,7 +52,8 @@ build/gds/.mirror: $(LIB) $(BLOCKS) blocks/mirror_list.tcl blocks/extblock.py
 
 # ---- netlist ----------------------------------------------------------------
 
-netlist: build/netlist/.prims build/netlist/mirror_core.spice build/netlist/mirror_ota.spice build/netlist/mirror.spice
+netlist: build/netlist/.prims build/netlist/mirror_core.spice build/netlist/mirror_ota.spice \
+         build/netlist/trim_dac.spice build/netlist/mirror.spice
 
 build/netlist/.prims: $(LIB) blocks/prims_list.tcl
 	tclsh lib/netlist.tcl blocks/prims_list.tcl
@@ -63,6 +64,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/netlist.sh
 
 # xschem writes the sub-circuits into the mirror's netlist
 build/netlist/mirror.spice: $(foreach c,mirror_core mirror_ota trim_ladder tap_selector,xschem/$(c).sch xschem/$(c).sym)
+build/netlist/trim_dac.spice: $(foreach c,trim_ladder tap_selector,xschem/$(c).sch xschem/$(c).sym)
 
 # ---- sizing -----------------------------------------------------------------
 

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # ------------------------------------------------------------------------
 # xschem/gen_trim.tcl
-# Writes the trim ladder and tap selector schematics
+# Writes the trim ladder, selector and DAC schematics
 # ------------------------------------------------------------------------
 
 namespace eval ::gentrim {
@@ -254,6 +254,73 @@ proc ::gentrim::reorder {text names} {
     return [join [linsert $rest [expr {$at + 1}] {*}$ordered] \n]
 }
 
+# ---- trim DAC ---------------------------------------------------------------
+
+# ports of the DAC; the ladder's taps that a row reads are ports too
+proc ::gentrim::dac_ports {} {
+    variable bits
+    set out {VDD VSS VG2 VG2C L0 L31 L33 L63 L64}
+    for {set b 0} {$b < $bits} {incr b} { lappend out T$b }
+    return $out
+}
+
+# net of ladder tap K in the DAC, as the mirror names it
+proc ::gentrim::dac_tap {k} {
+    variable units
+    return [expr {$k == $units / 2 ? "VG2C" : "L$k"}]
+}
+
+proc ::gentrim::dac_sch {} {
+    variable header
+    variable banner
+    variable units
+    variable bits
+    set out $header
+    append out "K {}\nV {}\nS {}\nE {}\n"
+    append out [text $banner -600 -620 0.3]
+    append out [text "trim_dac: the trim ladder with its tap selector, code k passes tap Lk to VG2" -600 -580 0.4]
+    append out [text "I_L enters at L64 and leaves at L0; L32 is VG2C. The taps L0, L31, L33, L63 and L64\nare ports so that a testbench reads the step and its INL." -600 -540 0.25 layer=8]
+
+    # ports
+    set index 0
+    foreach net [dac_ports] {
+        set kind [expr {$net eq "VG2" ? "opin" : ($net in {VDD VSS VG2C L0 L31 L33 L63 L64} ? "iopin" : "ipin")}]
+        append out [port $kind [incr index] -600 [expr {-460 + 20 * $index}] $net]
+    }
+
+    # ladder, taps on its right
+    append out [text "trim ladder" -260 -440 0.3]
+    append out "C {trim_ladder.sym} -200 -400 0 0 {name=x_ladder}\n"
+    append out [label lx_ladder_VSS -320 -400 VSS]
+    for {set k 0} {$k <= $units} {incr k} {
+        append out [label lx_ladder_T$k -80 [expr {-400 + 20 * $k}] [dac_tap $k] 1]
+    }
+
+    # selector, taps on its left facing the ladder's
+    append out [text "tap selector" 240 -440 0.3]
+    append out "C {tap_selector.sym} 300 -400 0 0 {name=x_select}\n"
+    for {set k 0} {$k < $units} {incr k} {
+        append out [label lx_select_TAP$k 180 [expr {-400 + 20 * $k}] [dac_tap $k]]
+    }
+    set right [list VG2 VDD VSS]
+    for {set b 0} {$b < $bits} {incr b} { lappend right T$b }
+    set y -400
+    foreach net $right {
+        append out [label lx_select_$net 420 $y $net 1]
+        incr y 20
+    }
+    return $out
+}
+
+proc ::gentrim::dac_sym {} {
+    variable bits
+    set left {{VDD inout} {VSS inout}}
+    for {set b 0} {$b < $bits} {incr b} { lappend left [list T$b in] }
+    set right {{VG2 out} {VG2C inout} {L0 inout} {L31 inout} {L33 inout} {L63 inout} {L64 inout}}
+    set text [symbol "6-bit trim DAC" $left $right]
+    return [reorder $text [dac_ports]]
+}
+
 # ---- command line -----------------------------------------------------------
 
 # options as a dict, or an error naming the bad argument
@@ -282,7 +349,9 @@ proc ::gentrim::main {argl} {
         trim_ladder.sch  [ladder_sch] \
         trim_ladder.sym  [ladder_sym] \
         tap_selector.sch [selector_sch] \
-        tap_selector.sym [selector_sym]]
+        tap_selector.sym [selector_sym] \
+        trim_dac.sch     [dac_sch] \
+        trim_dac.sym     [dac_sym]]
     dict for {name content} $files {
         set fh [open [file join $dir $name] w]
         puts -nonewline $fh $content
