@@ -87,8 +87,9 @@ proc ::sautune::trim_dac {name} {
     set ytopvia [expr {$rl + ([dict get $G c0] + [dict get $G c1]) / 2.0}]
 
     # switch rows, level 1 under the ladder
-    set pitch [expr {$sw + 2.8}]
-    set yd1 [expr {$ringo - 1.4 - $sw}]
+    set R [::sautune::swr::geo $sw $sl]
+    set pitch [expr {$sw + [dict get $R below] + [dict get $R above]}]
+    set yd1 [expr {$ringo - [dict get $R above] - $sw}]
     set rows {}
     set k 0
     foreach row [dac::centres] {

@@ -26,7 +26,7 @@ proc ::sautune::swr::geo {w l} {
         bus0    0.70 \
         tie0    0.45 \
         tie     0.50 \
-        below   1.40 \
+        below   [::sautune::snap [expr {max(1.40, $w - 0.50 + $well)}]] \
         above   1.40 \
         well    $well \
         ntie    0.50 \
