@@ -161,6 +161,15 @@ proc ::sautune::trim_dac {name} {
         pin T$k m1 $a $b $c $d [incr idx]
         incr k
     }
+
+    # inverter outputs named as in the schematic, not ports
+    set k 0
+    foreach r $rows {
+        lassign [dict get $r even] a b c d
+        box values [snap $a] [snap $b] [snap $c] [snap $d]
+        label T${k}B c m1
+        incr k
+    }
     return $ports
 }
 
