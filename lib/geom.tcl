@@ -70,6 +70,12 @@ proc ::sautune::write_cell {name magdir gdsdir} {
     set here [pwd]
     set gds [file normalize [file join $gdsdir $name.gds]]
     cd $magdir
+    set below [cellname list children $name]
+    while {[llength $below]} {
+        set below [lassign $below child]
+        writeall force $child
+        lappend below {*}[cellname list children $child]
+    }
     magic::save $name
     cd $here
     gds write $gds

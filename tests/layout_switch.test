@@ -66,6 +66,10 @@ test dac-drc-1 {trim_dac: DRC clean} -body {
     drawn_drc dac_t {::sautune::trim_dac dac_t}
 } -result 0
 
+test dac-save-1 {trim_dac: the ladder subcell is saved beside the cell} -body {
+    list [file exists [file join $::tmp dac_t.mag]] [file exists [file join $::tmp dac_t_rpl.mag]]
+} -result {1 1}
+
 test dac-ext-1 {trim_dac: 132 NMOS and 6 PMOS of 0.45 um, 64 units and 2 dummies of rppd} -body {
     set n [extracted dac_t sg13_hv_nmos]
     set p [extracted dac_t sg13_hv_pmos]
