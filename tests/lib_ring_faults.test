@@ -63,6 +63,18 @@ test fault-items-8 {a report with no checks is an error} -body {
     fault_items [write g.json {{"verdict": "ERROR"}}]
 } -returnCodes error -match glob -result {*holds no checks}
 
+test fault-items-9 {items of another cell are left out, failing or in error} -body {
+    fault_items [report h.json {drc fail {trim_dac/Pin.e fail mirror_core pass} lvs pass {mirror_core pass trim_dac error}}]
+} -result {drc:mirror_core pass lvs:mirror_core pass}
+
+test fault-items-10 {a drc item split by rule folds into its cell as fail} -body {
+    fault_items [report i.json {drc fail {mirror_core/Cnt.a fail mirror_core/M1.b fail} lvs pass {mirror_core pass}}]
+} -result {drc:mirror_core fail lvs:mirror_core pass}
+
+test fault-items-11 {a check with items of other cells only is an error} -body {
+    fault_items [report j.json {drc pass {mirror_core pass} lvs pass {trim_dac pass}}]
+} -returnCodes error -match glob -result {the lvs check of * has no item of mirror_core}
+
 # ---- caught or survived -----------------------------------------------------
 
 test fault-caught-1 {pass in the clean copy, fail when planted: caught} -body {

@@ -6,11 +6,13 @@ package require json
 
 # ---- report -----------------------------------------------------------------
 
-# status of each drc and lvs item in signoff's report.json at PATH, as a
-# dict CHECK:ITEM -> pass or fail
-# An item in error, a check left out and a report that does not read are
-# errors, because a fault must fail an item that ran.
-proc fault_items {path} {
+# status of CELL's drc and lvs items in signoff's report.json at PATH, as
+# a dict CHECK:CELL -> pass or fail
+# signoff splits a failing drc item by rule (CELL/RULE), so those fold
+# into CELL. Items of other cells are left out. An item of CELL in error,
+# a check left out, a check without an item of CELL and a report that
+# does not read are errors, because a fault must fail an item that ran.
+proc fault_items {path {cell mirror_core}} {
     if {![file exists $path]} { error "no report $path" }
     set fh [open $path]
     set text [read $fh]
@@ -28,9 +30,13 @@ proc fault_items {path} {
             if {[catch {dict get $item name} name] || [catch {dict get $item status} status]} {
                 error "an item of the $check check of $path has no name or status"
             }
+            if {$name ne $cell && ![string match $cell/* $name]} continue
             if {$status ni {pass fail}} { error "$check item $name of $path is '$status'" }
-            dict set out $check:$name $status
+            if {![dict exists $out $check:$cell] || $status eq "fail"} {
+                dict set out $check:$cell $status
+            }
         }
+        if {![dict exists $out $check:$cell]} { error "the $check check of $path has no item of $cell" }
     }
     return $out
 }
@@ -48,7 +54,7 @@ proc fault_caught {clean planted} {
 # ---- copy, build, run -------------------------------------------------------
 
 # copy of the working tree at build/faults/NAME with PATCH applied ("" for
-# none); mirror_core built and run through signoff drc and lvs there
+# none); the mirror list built and run through signoff drc and lvs there
 # Each step runs from the copy's root, so nothing in the working tree is
 # written but build/faults.
 proc fault_run {root name patch} {
@@ -72,8 +78,10 @@ proc fault_run {root name patch} {
     }
 
     # build as the Makefile does
-    if {[catch {exec make -C $copy build/gds/.mirror build/netlist/mirror_core.spice >& [file join $copy make.log]}]} {
-        error "the build of mirror_core failed in $copy (make.log)"
+    # Every laid-out cell of the mirror list needs its netlist, because
+    # signoff's lvs fails a cell whose schematic is missing.
+    if {[catch {exec make -C $copy build/gds/.mirror build/netlist/mirror_core.spice build/netlist/trim_dac.spice >& [file join $copy make.log]}]} {
+        error "the build of the mirror list failed in $copy (make.log)"
     }
 
     # signoff exits 1 when a check fails, which is the expected case here
@@ -109,6 +117,6 @@ proc fault_test {name patch} {
         puts "PASS $name"
         exit 0
     }
-    puts "FAIL $name: the fault survives, every drc and lvs item passes with $patch ($seconds s)"
+    puts "FAIL $name: the fault survives, every drc and lvs item of mirror_core passes with $patch ($seconds s)"
     exit 1
 }
