@@ -33,6 +33,12 @@ signoff compares the project's copy of the lock with it.
   400/1 um in 40 fingers, interdigitated with dummies in a guard ring tied to
   VSS. Ports `IN OUT VG2 VC VDD S VSS`. Schematic `xschem/mirror_core.sch`,
   layout `blocks/mirror_core.tcl`.
+- `trim_dac`: the trim ladder with its tap selector as one cell
+  (`xschem/trim_dac.sch`, ports `VDD VSS VG2 VG2C L0 L31 L33 L63 L64
+  T0..T5`), laid out by `blocks/trim_dac.tcl`: the 64-unit rppd ladder
+  over six rows of two-finger switch units, one row a level of the tree,
+  drawn by the switch-row primitive (`lib/switch_row.tcl`). Datasheet
+  `doc/trim_dac_layout.md`.
 - `mirror`: the whole trimmable mirror in xschem (`xschem/mirror.sch`,
   ports `VDD VSS IN OUT VC VG2C IBIAS SO S T0..T5`): mirror_core, the OTA,
   the input clamp, the ladder's copies of IBIAS, the ladder and the tap
@@ -74,9 +80,8 @@ signoff compares the project's copy of the lock with it.
   kit's models, 9 corner and temperature points). `make sizing-report`
   writes the datasheet `doc/sizing.md` from it; a test checks that the
   committed one is current.
-- Planned (see `signoff/pending`): the layouts of `mirror_ota`, the trim
-  ladder and selector and the whole mirror; a tunable OTA, a gm-C low-pass
-  and the hand-over views.
+- Planned (see `signoff/pending`): the layouts of `mirror_ota` and the
+  whole mirror; a tunable OTA, a gm-C low-pass and the hand-over views.
 
 ## Sign-off
 

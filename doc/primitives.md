@@ -33,8 +33,11 @@ table.
 | `common_centroid_pair` | sg13_hv_nmos or sg13_hv_pmos | two devices in ABBA/BAAB rows, dummy units on every side |
 | `cmim_array` | cap_cmim | unit capacitors on a grid, a ring of dummy units, an assignment map |
 | `rppd_ladder` | rppd | N units in series with every tap on metal, a dummy unit at each end |
+| `switch_row` | sg13_hv_nmos, sg13_hv_pmos | a row of two-finger switch units around a shared node, two gate buses, an inverter with its PMOS in NWell, a tie strip |
 
-Every primitive takes its parameters in um, snaps them to the 5 nm grid and
+The switch row is drawn by the trim DAC and is signed off inside it, and
+its datasheet is *Trim DAC layout trim_dac* (section 5). Every primitive
+takes its parameters in um, snaps them to the 5 nm grid and
 refuses a value off the grid, below a rule or out of range before anything
 is drawn. Ports are labelled on metal in the top cell. Dummies never share
 a diffusion with a drain. A hot dummy beside a drain leaks 5 to 13 pA into
