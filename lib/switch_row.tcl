@@ -15,25 +15,28 @@ namespace eval ::sautune::swr {}
 proc ::sautune::swr::geo {w l} {
     set sd [dict get [::sautune::idm::geo] sd]
     set well [expr {max([::sautune::rule NW.c1], [::sautune::rule NW.e1])}]
-    return [dict create \
-        sd      $sd \
-        unit    [::sautune::snap [expr {3 * $sd + 2 * $l}]] \
-        space   0.70 \
-        stripe  0.26 \
-        pad     0.25 \
-        bus     0.30 \
-        busb0   0.20 \
-        bus0    0.70 \
-        tie0    0.45 \
-        tie     0.50 \
-        below   [::sautune::snap [expr {max(1.40, $w - 0.50 + $well)}]] \
-        above   1.40 \
-        well    $well \
-        ntie    0.50 \
-        pgap    0.40 \
-        pw      [expr {2 * $w}] \
-        pdrop   0.50 \
-        inv     [::sautune::snap [expr {3 * $well + 0.50 + 0.40 + 2 * (2 * $sd + $l) + 1.00}]]]
+    set G [dict create \
+        sd          $sd \
+        unit        [::sautune::snap [expr {3 * $sd + 2 * $l}]] \
+        space       0.70 \
+        stripe      0.26 \
+        pad         0.25 \
+        bus         0.30 \
+        even_y      0.20 \
+        odd_y       0.70 \
+        tie_gap     0.45 \
+        tie         0.50 \
+        above       1.40 \
+        well        $well \
+        well_tie    0.50 \
+        pmos_gap    0.40 \
+        pmos_w      [expr {2 * $w}] \
+        pmos_rise   0.50]
+    dict with G {
+        set below [::sautune::snap [expr {max(1.40, $pmos_w - $w - $pmos_rise + $well)}]]
+        set inv [::sautune::snap [expr {3 * $well + $well_tie + $pmos_gap + 2 * (2 * $sd + $l) + 1.00}]]
+    }
+    return [dict merge $G [dict create below $below inv $inv]]
 }
 
 # ---- plan -------------------------------------------------------------------
@@ -91,7 +94,8 @@ proc ::sautune::swr::plan {x0 w l centres inverter} {
 # (node i), gated by -even on the left and -odd on the right. The inverter
 # makes -even from -odd. The returned dict holds the row's bounds, the M2
 # landing points of the inputs (src,I: {xleft xright y}) and nodes
-# (drn,I: {x y}), the tie strip's centre y, the VDD column and the buses.
+# (drn,I: {x y}), the tie strip's centre y, the VDD column, the buses and
+# the free x range between the inverter and the first unit (rail).
 proc ::sautune::draw_switch_row {x0 yd w l centres args} {
     set o [swr::opts $args]
     set inverter [dict get $o -inverter]
@@ -103,17 +107,17 @@ proc ::sautune::draw_switch_row {x0 yd w l centres args} {
     set half [expr {$stripe / 2.0}]
     set reach [expr {$sd + $l}]
     set xr [expr {[lindex $centres end] + $unit / 2.0}]
-    set yb1 [expr {$yt + $busb0}]
-    set yb2 [expr {$yt + $bus0}]
+    set yeven [expr {$yt + $even_y}]
+    set yodd [expr {$yt + $odd_y}]
     set out [dict create yt $yt bottom [expr {$yd - $below}] top [expr {$yt + $above}] \
-        tie [expr {$yd - $tie0 - $tie / 2.0}] xright [expr {$xr + 0.5}]]
+        tie [expr {$yd - $tie_gap - $tie / 2.0}] xright [expr {$xr + 0.5}]]
 
     # units
     set i 0
     foreach xc $centres {
         set xa [expr {$xc - $unit / 2.0}]
         ::sautune::rect hvndiff $xa $yd [expr {$xa + $unit}] $yt
-        foreach side {-1 1} busy [list $yb1 $yb2] {
+        foreach side {-1 1} busy [list $yeven $yodd] {
             set g0 [expr {$side < 0 ? $xc - $sd / 2.0 - $l : $xc + $sd / 2.0}]
             ::sautune::rect poly $g0 [expr {$yd - [::sautune::rule Gat.c]}] [expr {$g0 + $l}] [expr {$busy + $bus}]
             ::sautune::rect hvnfet $g0 $yd [expr {$g0 + $l}] $yt
@@ -137,28 +141,27 @@ proc ::sautune::draw_switch_row {x0 yd w l centres args} {
     }
 
     # substrate tie strip
-    set xt0 [expr {$inverter ? $x0 + 3 * $well + $ntie + $pgap + 2 * $sd + $l : $x0}]
-    set yt0 [expr {$yd - $tie0 - $tie}]
-    set yt1 [expr {$yd - $tie0}]
-    ::sautune::rect hvpsd $xt0 $yt0 [dict get $out xright] $yt1
-    ::sautune::rect hvpsc [expr {$xt0 + $cc}] [expr {$yt0 + $cc}] [expr {[dict get $out xright] - $cc}] [expr {$yt1 - $cc}]
-    ::sautune::rect m1 $xt0 $yt0 [dict get $out xright] $yt1
+    set xt0 [expr {$inverter ? $x0 + 3 * $well + $well_tie + $pmos_gap + 2 * $sd + $l : $x0}]
+    set ytie0 [expr {$yd - $tie_gap - $tie}]
+    set ytie1 [expr {$yd - $tie_gap}]
+    ::sautune::rect hvpsd $xt0 $ytie0 [dict get $out xright] $ytie1
+    ::sautune::rect hvpsc [expr {$xt0 + $cc}] [expr {$ytie0 + $cc}] [expr {[dict get $out xright] - $cc}] [expr {$ytie1 - $cc}]
+    ::sautune::rect m1 $xt0 $ytie0 [dict get $out xright] $ytie1
 
     # gate buses
-    set xbus [expr {[lindex $centres 0] - $reach}]
     if {$inverter} {
-        set inv [swr::inverter $x0 $yd $w $l $G $yb1 $yb2]
-        set xbus0 [dict get $inv xeven]
-        set xbus1 [dict get $inv xodd]
-        dict set out vdd [dict get $inv vdd]
+        set parts [swr::inverter $x0 $yd $w $l $G $yeven $yodd]
+        set xeven [dict get $parts xeven]
+        set xodd [dict get $parts xodd]
+        dict set out vdd [dict get $parts vdd]
     } else {
-        set xbus0 $x0
-        set xbus1 $x0
+        set xeven $x0
+        set xodd $x0
     }
-    ::sautune::rect m1 $xbus0 $yb1 [expr {[lindex $centres end] - $sd / 2.0 - $l / 2.0 + 0.2}] [expr {$yb1 + $bus}]
-    ::sautune::rect m1 $xbus1 $yb2 $xr [expr {$yb2 + $bus}]
-    dict set out even [list $xbus0 $yb1 [expr {$xbus0 + 0.4}] [expr {$yb1 + $bus}]]
-    dict set out odd  [list $xbus1 $yb2 [expr {$xbus1 + 0.4}] [expr {$yb2 + $bus}]]
+    ::sautune::rect m1 $xeven $yeven [expr {[lindex $centres end] - $sd / 2.0 - $l / 2.0 + 0.2}] [expr {$yeven + $bus}]
+    ::sautune::rect m1 $xodd $yodd $xr [expr {$yodd + $bus}]
+    dict set out even [list $xeven $yeven [expr {$xeven + 0.4}] [expr {$yeven + $bus}]]
+    dict set out odd  [list $xodd $yodd [expr {$xodd + 0.4}] [expr {$yodd + $bus}]]
     dict set out rail [list [expr {$xt0 + 2 * $sd + $l + 0.25}] [expr {[lindex $centres 0] - $unit / 2.0 - 0.25}]]
     return $out
 }
@@ -167,7 +170,7 @@ proc ::sautune::draw_switch_row {x0 yd w l centres args} {
 # PMOS (W = 2 w) in its own NWell beside an n+ VDD column, NMOS (W = w)
 # right of the well, both gates on the odd bus and both drains on the even
 # bus. The NMOS source runs down onto the row's tie strip.
-proc ::sautune::swr::inverter {x0 yd w l G yb1 yb2} {
+proc ::sautune::swr::inverter {x0 yd w l G yeven yodd} {
     dict with G {}
     set yt [expr {$yd + $w}]
     set cw [::sautune::rule Cnt.a]
@@ -178,8 +181,8 @@ proc ::sautune::swr::inverter {x0 yd w l G yb1 yb2} {
 
     # NWell, VDD column
     set xn0 [expr {$x0 + $well}]
-    set xn1 [expr {$xn0 + $ntie}]
-    set xp0 [expr {$xn1 + $pgap}]
+    set xn1 [expr {$xn0 + $well_tie}]
+    set xp0 [expr {$xn1 + $pmos_gap}]
     set xp1 [expr {$xp0 + 3 * $sd + $l - $sd}]
     set xw1 [expr {$xp1 + $well}]
     ::sautune::rect nwell $x0 $ylo $xw1 $yhi
@@ -188,11 +191,11 @@ proc ::sautune::swr::inverter {x0 yd w l G yb1 yb2} {
     ::sautune::rect m1 $xn0 $ylo $xn1 $yhi
 
     # PMOS: source, gate, drain
-    set py0 [expr {$yt + $pdrop - $pw}]
-    set py1 [expr {$yt + $pdrop}]
+    set py0 [expr {$yt + $pmos_rise - $pmos_w}]
+    set py1 [expr {$yt + $pmos_rise}]
     set pg [expr {$xp0 + $sd}]
     ::sautune::rect hvpdiff $xp0 $py0 $xp1 $py1
-    ::sautune::rect poly $pg [expr {$py0 - [::sautune::rule Gat.c]}] [expr {$pg + $l}] [expr {$yb2 + $bus}]
+    ::sautune::rect poly $pg [expr {$py0 - [::sautune::rule Gat.c]}] [expr {$pg + $l}] [expr {$yodd + $bus}]
     ::sautune::rect hvpfet $pg $py0 [expr {$pg + $l}] $py1
     set xs [expr {$xp0 + $sd / 2.0}]
     set xd [expr {$xp1 - $sd / 2.0}]
@@ -200,25 +203,25 @@ proc ::sautune::swr::inverter {x0 yd w l G yb1 yb2} {
         ::sautune::rect hvpdc [expr {$x - $cw / 2.0}] [expr {$py0 + $cc}] [expr {$x + $cw / 2.0}] [expr {$py1 - $cc}]
     }
     ::sautune::rect m1 $xn0 [expr {$py0 + 0.02}] [expr {$xs + $half}] [expr {$py1 - 0.02}]
-    ::sautune::rect m1 [expr {$xd - $half}] [expr {$py0 + 0.02}] [expr {$xd + $half}] [expr {$yb1 + $bus}]
+    ::sautune::rect m1 [expr {$xd - $half}] [expr {$py0 + 0.02}] [expr {$xd + $half}] [expr {$yeven + $bus}]
 
     # NMOS: drain, gate, source
     set xq0 [expr {$xw1 + $well}]
     set qg [expr {$xq0 + $sd}]
     set xq1 [expr {$qg + $l + $sd}]
     ::sautune::rect hvndiff $xq0 $yd $xq1 $yt
-    ::sautune::rect poly $qg [expr {$yd - [::sautune::rule Gat.c]}] [expr {$qg + $l}] [expr {$yb2 + $bus}]
+    ::sautune::rect poly $qg [expr {$yd - [::sautune::rule Gat.c]}] [expr {$qg + $l}] [expr {$yodd + $bus}]
     ::sautune::rect hvnfet $qg $yd [expr {$qg + $l}] $yt
     set xqd [expr {$xq0 + $sd / 2.0}]
     set xqs [expr {$xq1 - $sd / 2.0}]
     foreach x [list $xqd $xqs] {
         ::sautune::rect hvndc [expr {$x - $cw / 2.0}] [expr {$yd + $cc}] [expr {$x + $cw / 2.0}] [expr {$yt - $cc}]
     }
-    ::sautune::rect m1 [expr {$xqd - $half}] [expr {$yd + 0.02}] [expr {$xqd + $half}] [expr {$yb1 + $bus}]
-    ::sautune::rect m1 [expr {$xqs - $half}] [expr {$yd - $tie0 - 0.1}] [expr {$xqs + $half}] [expr {$yt - 0.02}]
+    ::sautune::rect m1 [expr {$xqd - $half}] [expr {$yd + 0.02}] [expr {$xqd + $half}] [expr {$yeven + $bus}]
+    ::sautune::rect m1 [expr {$xqs - $half}] [expr {$yd - $tie_gap - 0.1}] [expr {$xqs + $half}] [expr {$yt - 0.02}]
 
     # gate contacts on the odd bus
-    set gy [expr {$yb2 + $bus / 2.0}]
+    set gy [expr {$yodd + $bus / 2.0}]
     foreach g [list $pg $qg] {
         set gx [expr {$g + $l / 2.0}]
         ::sautune::rect pc [expr {$gx - $cw / 2.0}] [expr {$gy - $cw / 2.0}] [expr {$gx + $cw / 2.0}] [expr {$gy + $cw / 2.0}]
