@@ -13,9 +13,10 @@ The runs named in this datasheet are listed in the following table.
 
 | run | command | commit | date | result |
 |---|---|---|---|---|
-| L1 | `rm -rf build/gds build/mag build/netlist`, then `taskset -c 0,1 make layout netlist` | 161b2be | 2026-12-25 | `layout: trim_dac magic_drc_errors = 0`, 1 EXTBlock shape added |
-| S1 | `taskset -c 0,1 signoff run signoff/mirror.toml --only drc,lvs,pex -v` (signoff 1.6c), on the build of L1 | 161b2be | 2026-12-25 | drc, lvs and pex passed on mirror_core and trim_dac; `SIGNOFF PARTIAL` (lock, lef, spec, rebuilt, goals and faults not run) |
-| T1 | every `tests/lib*.test` in tclsh and every `tests/layout*.test` in Magic, one by one | 161b2be | 2026-12-25 | all passed (layout_switch.test 13, lib_switch.test 25) |
+| L1 | `rm -rf build/gds build/mag build/netlist`, then `taskset -c 0,1 make layout netlist` | c330471 | 2026-12-25 | `layout: trim_dac magic_drc_errors = 0`, 1 EXTBlock shape added |
+| S1 | `taskset -c 0,1 signoff run signoff/mirror.toml --only drc,lvs,pex -v` (signoff 1.6c), on the build of L1 | c330471 | 2026-12-25 | drc, lvs and pex passed on mirror_core and trim_dac, `SIGNOFF PARTIAL` (lock, lef, spec, rebuilt, goals and faults not run) |
+| M1 | `CELLS=LIST magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc blocks/layout.tcl` on two cores, LIST holding trim_dac only, in a copy of the tree | c330471 | 2026-12-25 | 0.78 to 0.99 s over three runs |
+| T1 | `taskset -c 0,1 bash tests/run.sh` | c330471 | 2026-12-25 | `tests: 1005 passed, 0 failed, 3 listed misses` in 339 s |
 
 The full `signoff run signoff/mirror.toml` was not run for this datasheet.
 
@@ -160,16 +161,18 @@ inverters (12 devices), the 64 ladder units and the two shorted dummies.
 
 The times of run S1 are listed in the following table. signoff runs the
 kit's DRC deck once over both cells, so drc has no time of its own for
-trim_dac. One Magic extraction of each cell serves both lvs and pex.
+trim_dac. One Magic extraction of each cell serves both lvs and pex. The
+machine was shared, and the drc time ranged from 8.4 s to 15.8 s over
+three runs on equal layouts.
 
 | step | seconds | from |
 |---|---|---|
-| Magic drawing and Magic DRC of trim_dac | 1.0 | a Magic run of `blocks/layout.tcl` on a list holding trim_dac only |
-| signoff drc, both cells | 8.4 | `build/signoff/mirror/report.json` |
-| signoff lvs, both cells | 1.0 | the same |
-| signoff pex, both cells | 1.0 | the same |
-| Magic extraction of trim_dac | 0.46 | `cells/trim_dac/extract.log.cmd` to `extract.log` |
-| netgen on trim_dac | 0.04 | `cells/trim_dac/netgen.log.cmd` to `netgen.log` |
+| Magic drawing and Magic DRC of trim_dac | 0.78 to 0.99 | run M1 |
+| signoff drc, both cells | 15.8 | `build/signoff/mirror/report.json` of S1 |
+| signoff lvs, both cells | 1.7 | the same |
+| signoff pex, both cells | 1.7 | the same |
+| Magic extraction of trim_dac | 0.96 | `cells/trim_dac/extract.log.cmd` to `extract.log` of S1 |
+| netgen on trim_dac | 0.09 | `cells/trim_dac/netgen.log.cmd` to `netgen.log` of S1 |
 
 ## 7. Tests
 
@@ -187,10 +190,13 @@ which now holds trim_dac, and judge the drc and lvs items of mirror_core
 alone. The ring fault opens trim_dac's ladder ring too, whose VSS label
 then lies on no metal (Pin.e), and that item is not counted as a catch
 for mirror_core. A drc item that signoff splits by rule (CELL/RULE) folds
-into its cell. Both tests still fail as listed misses, in 35 s and 31 s
-on two cores (`taskset -c 0,1 tclsh tests/NAME.tcl`, on the tree of
-commit 161b2be with these changes), and `tests/lib_ring_faults.test`
-passed 16 tests with three new cases for the folding and the other cell.
+into its cell. Both tests still fail as listed misses. Run alone
+(`taskset -c 0,1 tclsh tests/NAME.tcl` on commit 157502d), they took 35 s
+and 31 s, against 23 s and 21 s before trim_dac joined the list
+(*Layout-primitive library*, section 6), because
+each copy now draws, netlists and checks trim_dac too.
+`tests/lib_ring_faults.test` holds three new cases for the folding and
+for items of another cell.
 
 The level-1 test failed, as it must, on a scratch copy of the block in
 which every even tap was wired to the odd input and the odd tap to the
@@ -201,9 +207,10 @@ even one. DRC and the port test failed there too.
 - No bench runs on the extracted trim_dac. The trim rows of the mirror
   still run on its schematic, so the wiring capacitance of section 2 and
   the junctions of the switches are in no simulated figure.
-- The gate buses cross every tap wire of their row. A T0 edge couples
-  about 0.04 fF into each tap, which the ladder's 400 Ohm steps absorb,
-  but this was not simulated.
+- The gate buses cross every tap wire of their row. In the pex netlist of
+  S1, T0 couples 0.009 to 0.056 fF and T0B 0.001 to 0.13 fF into each tap.
+  The ladder settles from such a charge within nanoseconds, but this
+  was not simulated.
 - The odd taps' Metal3 runs over the gaps between ladder bodies. Their
   coupling to the bodies is in the pex netlist but was not compared with
   a ladder whose taps all leave at one side.
