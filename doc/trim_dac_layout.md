@@ -190,11 +190,12 @@ which now holds trim_dac, and judge the drc and lvs items of mirror_core
 alone. The ring fault opens trim_dac's ladder ring too, whose VSS label
 then lies on no metal (Pin.e), and that item is not counted as a catch
 for mirror_core. A drc item that signoff splits by rule (CELL/RULE) folds
-into its cell. Both tests still fail as listed misses. Run alone
-(`taskset -c 0,1 tclsh tests/NAME.tcl` on commit 157502d), they took 35 s
-and 31 s, against 23 s and 21 s before trim_dac joined the list
-(*Layout-primitive library*, section 6), because
-each copy now draws, netlists and checks trim_dac too.
+into its cell. Both tests still fail as listed misses, in 22 s and 24 s within run T1
+(23 s and 21 s before trim_dac joined the list, *Layout-primitive
+library*, section 6). Each copy now draws, netlists and checks trim_dac
+too, which costs a few seconds, and the shared machine moved the times
+of the same tests by more than that (35 s and 31 s in a run of their own
+on commit 157502d).
 `tests/lib_ring_faults.test` holds three new cases for the folding and
 for items of another cell.
 
