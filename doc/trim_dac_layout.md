@@ -184,20 +184,19 @@ run T1.
 | tests/lib_switch.test | tclsh | Row geometry for 1/0.45 and 2/1 um. Centres at the least spacing and 5 nm closer, at the inverter's edge and 5 nm past it, descending, equal, off the grid, text and missing. Short L, narrow W, a bad edge and the options. The tree's tap x, unit counts 32 to 1, every unit midway between its inputs, every row within the row's plan, and the mirror list (25 tests). |
 | tests/layout_switch.test | Magic | A DRC control, and DRC of two units with the inverter, three units at the least spacing, 2/1 um units with a 4 um PMOS and two stacked rows. The extracted devices, nets and ports of a row. For trim_dac, DRC, the saved ladder subcell, device counts and sizes, the ports in the schematic's order, every level-1 node on taps 2j (T0B) and 2j+1 (T0), and VG2 on T5 and T5B (13 tests). |
 
-The planted ring and tie faults of mirror_core (tests
-fault_ring_left_hand and fault_tie_row_hand) build the whole mirror list,
-which now holds trim_dac, and judge the drc and lvs items of mirror_core
-alone. The ring fault opens trim_dac's ladder ring too, whose VSS label
-then lies on no metal (Pin.e), and that item is not counted as a catch
-for mirror_core. A drc item that signoff splits by rule (CELL/RULE) folds
-into its cell. Both tests still fail as listed misses, in 22 s and 24 s within run T1
-(23 s and 21 s before trim_dac joined the list, *Layout-primitive
-library*, section 6). Each copy now draws, netlists and checks trim_dac
-too, which costs a few seconds, and the shared machine moved the times
-of the same tests by more than that (35 s and 31 s in a run of their own
-on commit 157502d).
-`tests/lib_ring_faults.test` holds three new cases for the folding and
-for items of another cell.
+The planted ring and tie faults of mirror_core (tests fault_ring_left_hand
+and fault_tie_row_hand) build the whole mirror list, which now holds
+trim_dac, and judge the drc and lvs items of mirror_core alone. The ring
+fault opens trim_dac's ladder ring too, whose VSS label then lies on no
+metal (Pin.e), and that item is not counted as a catch for mirror_core. A
+drc item that signoff splits by rule (CELL/RULE) folds into its cell. Both
+tests still fail as listed misses, in 22 s and 24 s within run T1 (23 s
+and 21 s before trim_dac joined the list, *Layout-primitive library*,
+section 6). Each copy now draws, netlists and checks trim_dac too, which
+costs a few seconds, and the shared machine moved the times of the same
+tests by more than that (35 s and 31 s in a run of their own on commit
+157502d). `tests/lib_ring_faults.test` holds three new cases for the
+folding and for items of another cell.
 
 The level-1 test failed, as it must, on a scratch copy of the block in
 which every even tap was wired to the odd input and the odd tap to the
