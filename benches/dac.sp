@@ -124,7 +124,7 @@ foreach code 0 31 32 33 63
     * open or shorted ladder sends I_L through Vc or leaves an end far off.
     let read_ok = got_vg2 gt 0 & got_tap gt 0 & got_vc gt 0 & got_l0 gt 0 & got_l64 gt 0 & got_ic gt mark
     if read_ok = 0
-      echo "dac: a node could not be read at code $code"
+      echo "dac: a node could not be read, or stands at 0 V or below, at code $code"
     else
       if bits_err > 1e-6 | abs(got_vc - vset) > 1e-9
         echo "dac: the bits or VG2C are not as set at code $code"
