@@ -4,7 +4,7 @@ dac: trim_dac at codes 0, 31, 32, 33 and 63, its ladder floating on VG2C
 * Tap voltages, step, INL and selector error of trim_dac
 * ------------------------------------------------------------------------
 
-* The selector's error is tens of pV. The default reltol lets Newton stop
+* The selector's error is 4 pV to 1 nV. The default reltol lets Newton stop
 * with a third of it at code 0, while 1e-6 and below give the same digits.
 .options reltol=1e-7 abstol=1e-15 vntol=1e-10
 
@@ -45,9 +45,9 @@ let vset = @vc[dc]
 let iset = @itop[dc]
 
 * Every op is checked before its values are kept. A failed op leaves no new
-* plot, and a node that cannot be read leaves the value at its mark, so in
-* both cases the code is not valid and the figures that need it are left
-* out of the output.
+* plot or an empty one, and a node that cannot be read leaves its value at
+* the mark. The code is then dropped, and the figures that need it are not
+* printed.
 let mark = -1000
 let ok_0 = 0
 let ok_31 = 0
@@ -205,9 +205,9 @@ if ok_0 = 1 & ok_32 = 1 & ok_63 = 1
   print err0_uv err32_uv err63_uv vg2_err_uv
 end
 
-* The current that, put into VG2, would give the error at code 32; the
-* leakage of the tree enters along the path, so this is a lower bound of
-* what the tree collects.
+* i_vg2_pa is the current that, put into VG2, would give the error at code
+* 32. The tree's leakage enters all along the path, so it is a lower bound
+* of what the tree collects.
 if r_ok = 1
   let i_vg2_pa = 1e12 * (v_code32 - v_tap32) / r_path_ohm
   let ladder_leak_pa = 1e12 * i_vg2c32
