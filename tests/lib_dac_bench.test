@@ -131,6 +131,21 @@ proc printed {got names} {
 
 set figures {step_mv inl_lsb step_mid_mv vg2_err_uv r_path_ohm i_vg2_pa}
 
+# ---- ports -------------------------------------------------------------------
+
+# The stand-in and the bench's instance follow the schematic's port order,
+# so a change of trim_dac's ports shows here as well as in the runs.
+test dac-ports {the netlist's ports, the stand-in's and the bench's Xdut agree} -body {
+    set path [file join $root build netlist trim_dac.spice]
+    set f [open $path]
+    set text [string map {"\n+" " "} [read $f]]
+    close $f
+    if {![regexp -line -nocase {^\.subckt trim_dac (.*)$} $text -> ports]} { error "no .subckt trim_dac in $path" }
+    regexp -line {^\.subckt trim_dac (.*)$} [stand_in [ladder 400.0]] -> standin
+    if {![regexp -line {^Xdut (.*) trim_dac$} $bench -> nodes]} { error "no Xdut line in the bench" }
+    list [expr {$ports eq $standin}] [expr {[string tolower $ports] eq [string map {" 0 " " vss "} $nodes]}]
+} -result {1 1}
+
 # ---- equal units ------------------------------------------------------------
 
 set even [ladder 400.0]

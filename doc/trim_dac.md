@@ -92,9 +92,10 @@ i_vg2_pa is a lower bound of the current that the tree collects, while
 the error itself is what M2's gate sees. The error is far below 1 nV, so
 the bench's entry lists vg2_err_uv in `as_printed`.
 
-`tests/lib_dac_bench.test` (12 tests, under 1 s) runs the deck on ideal
+`tests/lib_dac_bench.test` (13 tests, under 1 s) runs the deck on ideal
 stand-ins of trim_dac: a ladder of resistors and a behavioural selector
-with a resistance of 10 kOhm to VG2. It checks the figures against hand
+with a resistance of 10 kOhm to VG2. It checks that the ports of the
+netlist, the stand-in and the bench's instance agree, the figures against hand
 values for equal units, the INL with its worst at code 31 (+0.25 LSB) and
 at code 33 (-0.2 LSB), the selector error with its worst at code 0 and at
 code 63, and that an offset at code 33 counts as INL only. It checks that
