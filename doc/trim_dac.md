@@ -95,11 +95,11 @@ the bench's entry lists vg2_err_uv in `as_printed`.
 `tests/lib_dac_bench.test` (13 tests, under 1 s) runs the deck on ideal
 stand-ins of trim_dac: a ladder of resistors and a behavioural selector
 with a resistance of 10 kOhm to VG2. It checks that the ports of the
-netlist, the stand-in and the bench's instance agree, the figures against hand
-values for equal units, the INL with its worst at code 31 (+0.25 LSB) and
-at code 33 (-0.2 LSB), the selector error with its worst at code 0 and at
-code 63, and that an offset at code 33 counts as INL only. It checks that
-no figure is printed with VG2 open, with a tap shorted to VSS through
+netlist, the stand-in and the bench's instance agree, the figures against
+hand values for equal units, the INL with its worst at code 31 (+0.25 LSB)
+and at code 33 (-0.2 LSB), the selector error with its worst at code 0 and
+at code 63, and that an offset at code 33 counts as INL only. It checks
+that no figure is printed with VG2 open, with a tap shorted to VSS through
 1 kOhm, and that only the figures of code 63 are left out when its
 operating point fails or when L63 is read under a wrong name.
 
