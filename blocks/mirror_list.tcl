@@ -6,4 +6,5 @@
 # the blocks of signoff/mirror.toml, drawn by blocks/layout.tcl
 set ::sautune_cells {
     mirror_core     mirror_core            {}
+    mirror_ota      mirror_ota             {}
 }

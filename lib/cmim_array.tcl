@@ -180,7 +180,8 @@ proc ::sautune::cmim::plan {w l rows cols map o} {
         if {$t eq $b} {
             error "cmim_array: capacitor $k has both plates on $t"
         }
-        if {$rail in [list $t $b]} {
+        # A bottom plate may share the rail, as a capacitor to ground does.
+        if {$t eq $rail} {
             error "cmim_array: capacitor $k has a plate on the rail $rail"
         }
         dict set capnets $k [list $t $b]
@@ -193,7 +194,7 @@ proc ::sautune::cmim::plan {w l rows cols map o} {
             if {$n ni $ports} { lappend ports $n }
         }
     }
-    lappend ports $rail
+    if {$rail ni $ports} { lappend ports $rail }
 
     # tracks in order: the tops, the rail, the bottoms
     # The rail track between them shields the bottom tracks from the top

@@ -84,7 +84,7 @@ proc ::sautune::ccp::plan {mos w l fingers rows o} {
             error "$who: the drain of $d is on [expr {$dr eq [dict get $o -s] ? "the source" : "the bulk"}] net '$dr'"
         }
     }
-    return [dict create frows $frows fingers $fing dev $dev ports $ports mos $mos \
+    return [dict create frows $frows fingers $fing dev $dev ports $ports mos $mos s [dict get $o -s] \
         units [join $urows /] centroids $cen]
 }
 

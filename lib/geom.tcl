@@ -70,7 +70,14 @@ proc ::sautune::write_cell {name magdir gdsdir} {
     set here [pwd]
     set gds [file normalize [file join $gdsdir $name.gds]]
     cd $magdir
+    # subcells first, each from its own edit
+    foreach child [cellname list children $name] {
+        load $child
+        magic::save $child
+    }
+    load $name
     magic::save $name
     cd $here
+    select top cell
     gds write $gds
 }

@@ -41,7 +41,8 @@ proc ::sautune::idm::nets {who fing nets snet vssnet} {
             error "$who: nets name device $d, which the pattern lacks"
         }
     }
-    set ports [list $vssnet $snet]
+    set ports [list $vssnet]
+    if {$snet ne $vssnet} { lappend ports $snet }
     foreach {d g dr} $dev {
         foreach n [list $g $dr] {
             if {[lsearch -exact $ports $n] < 0} { lappend ports $n }
@@ -51,7 +52,8 @@ proc ::sautune::idm::nets {who fing nets snet vssnet} {
 }
 
 # plan shared by the drawing and the netlist writer
-proc ::sautune::idm::plan {w l pattern nets snet vssnet} {
+proc ::sautune::idm::plan {w l pattern nets snet vssnet {mos n}} {
+    check_mos interdigitated_mirror $mos
     check_size interdigitated_mirror $w $l
     set frows [::sautune::pattern::from_units $pattern]
     set fing [::sautune::pattern::fingers $frows]
@@ -59,7 +61,14 @@ proc ::sautune::idm::plan {w l pattern nets snet vssnet} {
         error "interdigitated_mirror: pattern '$pattern' has no device"
     }
     lassign [nets interdigitated_mirror $fing $nets $snet $vssnet] dev ports
-    return [dict create frows $frows fingers $fing dev $dev ports $ports mos n]
+    return [dict create frows $frows fingers $fing dev $dev ports $ports mos $mos s $snet]
+}
+
+# device type
+proc ::sautune::idm::check_mos {who mos} {
+    if {$mos ni {n p}} {
+        error "$who: device type '$mos' is neither n (sg13_hv_nmos) nor p (sg13_hv_pmos)"
+    }
 }
 
 # ---- geometry and options ---------------------------------------------------
@@ -95,8 +104,9 @@ proc ::sautune::idm::geo {} {
 
 # options and their defaults
 proc ::sautune::idm::opts {argl} {
-    set o [::sautune::options interdigitated_mirror {-nets {} -s S -vss VSS -ring 0} $argl]
+    set o [::sautune::options interdigitated_mirror {-nets {} -s S -vss VSS -ring 0 -mos n} $argl]
     ::sautune::check_ring interdigitated_mirror [dict get $o -ring]
+    check_mos interdigitated_mirror [dict get $o -mos]
     return $o
 }
 
@@ -105,7 +115,7 @@ proc ::sautune::idm::opts {argl} {
 # mirror cell, returning its ports
 proc ::sautune::interdigitated_mirror {name w l pattern args} {
     set o [idm::opts $args]
-    set P [idm::plan $w $l $pattern [dict get $o -nets] [dict get $o -s] [dict get $o -vss]]
+    set P [idm::plan $w $l $pattern [dict get $o -nets] [dict get $o -s] [dict get $o -vss] [dict get $o -mos]]
     newcell $name
     set info [idm::draw 0 0 $w $l $P]
     idm::frame $info [dict get $P ports] [dict get $o -ring] [dict get $P mos]
@@ -226,8 +236,8 @@ proc ::sautune::idm::draw {x0 y0 w l P} {
         set ybus [expr {$y - $pitch + $trk + $gap}]
 
         # Metal1 source bus
-        ::sautune::rect m1 $x0 $ybus [dict get $col [lindex $ports 1]] [expr {$ybus + $bus}]
-        ::sautune::via v12 [dict get $col [lindex $ports 1]] [expr {$ybus + $bus / 2.0}]
+        ::sautune::rect m1 $x0 $ybus [dict get $col [dict get $P s]] [expr {$ybus + $bus}]
+        ::sautune::via v12 [dict get $col [dict get $P s]] [expr {$ybus + $bus / 2.0}]
 
         # slot contacts and Metal1 stripes
         for {set j 0} {$j <= $n} {incr j} {
@@ -266,12 +276,27 @@ proc ::sautune::idm::draw {x0 y0 w l P} {
         }
 
         # tracks out to the columns
+        set landed [dict create]
         foreach d $devs {
             lassign [dict get $dn $d] gnet dnet
             foreach {ty net} [list [dict get $dtrk $d] $dnet [dict get $gtrk $d] $gnet] {
                 set xc [dict get $col $net]
                 ::sautune::rect m2 [expr {$x0 + $sd / 2.0 - 0.18}] [expr {$ty - $trk / 2.0}] [expr {$xc + 0.18}] [expr {$ty + $trk / 2.0}]
                 ::sautune::via v2 $xc $ty
+                dict lappend landed $net $ty
+            }
+        }
+
+        # Two devices on one gate net land on one column a track pitch
+        # apart, where their via pads would stand 0.20 um apart (M2.b), so
+        # the pads are joined.
+        dict for {net ys} $landed {
+            set ys [lsort -real $ys]
+            set xc [dict get $col $net]
+            foreach ya [lrange $ys 0 end-1] yb2 [lrange $ys 1 end] {
+                if {$yb2 - $ya < $pitch + 1e-6} {
+                    ::sautune::rect m2 [expr {$xc - 0.2}] $ya [expr {$xc + 0.2}] $yb2
+                }
             }
         }
 
@@ -301,7 +326,7 @@ proc ::sautune::interdigitated_mirror_spice {name w l pattern args} {
     set o [idm::opts $args]
     set snet [dict get $o -s]
     set vssnet [dict get $o -vss]
-    set P [idm::plan $w $l $pattern [dict get $o -nets] $snet $vssnet]
+    set P [idm::plan $w $l $pattern [dict get $o -nets] $snet $vssnet [dict get $o -mos]]
     set out ".subckt $name [join [dict get $P ports]]\n"
     append out "* interdigitated mirror, pattern $pattern, finger $w/$l um\n"
     append out [idm::devices $P $w $l $snet $vssnet]

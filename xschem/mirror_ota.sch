@@ -29,9 +29,9 @@ N -20 -400 -60 -400 {lab=IBIAS}
 N 20 -400 80 -400 {lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -400 0 0 {name=MB0
 l=4u
-w=2u
-ng=1
-m=20
+w=40u
+ng=40
+m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -46,7 +46,7 @@ N 320 -400 380 -400 {lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 -400 0 0 {name=MB1
 l=4u
 w=2u
-ng=1
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -61,9 +61,9 @@ N 580 -400 540 -400 {lab=PB}
 N 620 -400 680 -400 {lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -400 0 0 {name=MB2
 l=10u
-w=2u
-ng=1
-m=25
+w=50u
+ng=50
+m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -78,9 +78,9 @@ N -20 -140 -60 -140 {lab=PB}
 N 20 -140 80 -140 {lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -140 0 0 {name=MT
 l=10u
-w=2u
-ng=1
-m=2
+w=4u
+ng=4
+m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -95,7 +95,7 @@ N 320 -140 380 -140 {lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -140 0 0 {name=MB3
 l=10u
 w=2u
-ng=1
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -111,7 +111,7 @@ N 620 -140 680 -140 {lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 -140 0 0 {name=MB4
 l=20u
 w=2u
-ng=1
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -127,7 +127,7 @@ N 920 -140 980 -140 {lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 -140 0 0 {name=MB5
 l=20u
 w=2u
-ng=1
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -143,7 +143,7 @@ N 1220 -140 1280 -140 {lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -140 0 0 {name=MB6
 l=20u
 w=1u
-ng=1
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -160,7 +160,7 @@ N 20 120 80 120 {lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 120 0 0 {name=MP1
 l=5u
 w=20u
-ng=2
+ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -176,7 +176,7 @@ N 320 120 380 120 {lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 120 0 0 {name=MP2
 l=5u
 w=20u
-ng=2
+ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -193,7 +193,7 @@ N 20 380 80 380 {lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 380 0 0 {name=MP3
 l=2u
 w=10u
-ng=1
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -209,7 +209,7 @@ N 320 380 380 380 {lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 380 0 0 {name=MP4
 l=2u
 w=10u
-ng=1
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -225,7 +225,7 @@ N 620 380 680 380 {lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 380 0 0 {name=MN3
 l=2u
 w=10u
-ng=1
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -241,7 +241,7 @@ N 920 380 980 380 {lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 380 0 0 {name=MN4
 l=2u
 w=10u
-ng=1
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -258,7 +258,7 @@ N 20 640 80 640 {lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 640 0 0 {name=MN1
 l=10u
 w=10u
-ng=1
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -274,7 +274,7 @@ N 320 640 380 640 {lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 640 0 0 {name=MN2
 l=10u
 w=10u
-ng=1
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -291,7 +291,7 @@ N 20 900 80 900 {lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 900 0 0 {name=MO
 l=4u
 w=4u
-ng=1
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -300,14 +300,111 @@ C {devices/lab_pin.sym} 20 840 0 1 {name=lMOt lab=SO}
 C {devices/lab_pin.sym} 20 960 0 1 {name=lMOu lab=VSS}
 C {devices/lab_pin.sym} -60 900 0 0 {name=lMOg lab=G}
 C {devices/lab_pin.sym} 80 900 0 1 {name=lMOb lab=VSS}
+T {dummies, gate on the bulk, both ends on the source} -40 1300 0 0 0.3 0.3 {}
+N 20 1390 20 1360 {lab=TS}
+N 20 1450 20 1480 {lab=TS}
+N -20 1420 -60 1420 {lab=VDD}
+N 20 1420 80 1420 {lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1420 0 0 {name=MDIN
+l=5u
+w=120u
+ng=24
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1360 0 1 {name=lMDINt lab=TS}
+C {devices/lab_pin.sym} 20 1480 0 1 {name=lMDINu lab=TS}
+C {devices/lab_pin.sym} -60 1420 0 0 {name=lMDINg lab=VDD}
+C {devices/lab_pin.sym} 80 1420 0 1 {name=lMDINb lab=VDD}
+N 320 1390 320 1360 {lab=TS}
+N 320 1450 320 1480 {lab=TS}
+N 280 1420 240 1420 {lab=VDD}
+N 320 1420 380 1420 {lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1420 0 0 {name=MDB6
+l=20u
+w=2u
+ng=4
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 1360 0 1 {name=lMDB6t lab=TS}
+C {devices/lab_pin.sym} 320 1480 0 1 {name=lMDB6u lab=TS}
+C {devices/lab_pin.sym} 240 1420 0 0 {name=lMDB6g lab=VDD}
+C {devices/lab_pin.sym} 380 1420 0 1 {name=lMDB6b lab=VDD}
+N 620 1390 620 1360 {lab=A1}
+N 620 1450 620 1480 {lab=A1}
+N 580 1420 540 1420 {lab=VDD}
+N 620 1420 680 1420 {lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1420 0 0 {name=MDP3
+l=2u
+w=20u
+ng=4
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 1360 0 1 {name=lMDP3t lab=A1}
+C {devices/lab_pin.sym} 620 1480 0 1 {name=lMDP3u lab=A1}
+C {devices/lab_pin.sym} 540 1420 0 0 {name=lMDP3g lab=VDD}
+C {devices/lab_pin.sym} 680 1420 0 1 {name=lMDP3b lab=VDD}
+N 920 1390 920 1360 {lab=A2}
+N 920 1450 920 1480 {lab=A2}
+N 880 1420 840 1420 {lab=VDD}
+N 920 1420 980 1420 {lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 1420 0 0 {name=MDP4
+l=2u
+w=20u
+ng=4
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 1360 0 1 {name=lMDP4t lab=A2}
+C {devices/lab_pin.sym} 920 1480 0 1 {name=lMDP4u lab=A2}
+C {devices/lab_pin.sym} 840 1420 0 0 {name=lMDP4g lab=VDD}
+C {devices/lab_pin.sym} 980 1420 0 1 {name=lMDP4b lab=VDD}
+N 1220 1390 1220 1360 {lab=Y1}
+N 1220 1450 1220 1480 {lab=Y1}
+N 1180 1420 1140 1420 {lab=VSS}
+N 1220 1420 1280 1420 {lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1420 0 0 {name=MDN3
+l=2u
+w=20u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 1360 0 1 {name=lMDN3t lab=Y1}
+C {devices/lab_pin.sym} 1220 1480 0 1 {name=lMDN3u lab=Y1}
+C {devices/lab_pin.sym} 1140 1420 0 0 {name=lMDN3g lab=VSS}
+C {devices/lab_pin.sym} 1280 1420 0 1 {name=lMDN3b lab=VSS}
+N 1520 1390 1520 1360 {lab=Y2}
+N 1520 1450 1520 1480 {lab=Y2}
+N 1480 1420 1440 1420 {lab=VSS}
+N 1520 1420 1580 1420 {lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1420 0 0 {name=MDN4
+l=2u
+w=20u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 1360 0 1 {name=lMDN4t lab=Y2}
+C {devices/lab_pin.sym} 1520 1480 0 1 {name=lMDN4u lab=Y2}
+C {devices/lab_pin.sym} 1440 1420 0 0 {name=lMDN4g lab=VSS}
+C {devices/lab_pin.sym} 1580 1420 0 1 {name=lMDN4b lab=VSS}
 T {compensation} -40 1040 0 0 0.3 0.3 {}
 N 0 1130 0 1100 {lab=G}
 N 0 1190 0 1220 {lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 0 1160 0 0 {name=CG
 model=cap_cmim
-w=81.6u
-l=81.6u
-m=1
+w=20.4u
+l=20.4u
+m=16
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 0 1100 0 1 {name=lCGt lab=G}
