@@ -210,7 +210,7 @@ foreach {name iw ih w} {
 
 test opts-1 {defaults} -body {
     ::sautune::idm::opts {}
-} -result {-nets {} -s S -vss VSS -ring 0}
+} -result {-nets {} -s S -vss VSS -ring 0 -mos n}
 
 test opts-2 {an unknown option is refused} -body {
     ::sautune::idm::opts {-ringwidth 0.5}
@@ -276,6 +276,15 @@ test plan-12 {a net shared by two devices appears once} -body {
     dict get [plan 2 1 DABD {A {g G d DA} B {g G d DB}}] ports
 } -result {VSS S G DA DB}
 
+test plan-13 {a source on the bulk net is one port and one column} -body {
+    dict get [::sautune::idm::plan 1 4 DAABAAD {A {g IB d IB} B {g IB d PB}} VSS VSS] ports
+} -result {VSS IB PB}
+
+test plan-14 {device type p is kept in the plan, x is refused} -body {
+    list [dict get [::sautune::idm::plan 2 1 DAAD {} S VDD p] mos] \
+         [catch {::sautune::idm::plan 2 1 DAAD {} S VDD x} e] $e
+} -result {p 1 {interdigitated_mirror: device type 'x' is neither n (sg13_hv_nmos) nor p (sg13_hv_pmos)}}
+
 # ---- SPICE writers ----------------------------------------------------------
 
 test spice-1 {DAABBBBAAD 2/0.45: A and B 16 um in 8 fingers, dummies 8 um in 4} -body {
@@ -315,5 +324,28 @@ test spice-5 {guard_ring_spice refuses a ring too narrow for a contact} -body {
 test spice-6 {interdigitated_mirror_spice refuses an unknown option} -body {
     ::sautune::interdigitated_mirror_spice idm_t 2 0.45 DAAD -ringg 1
 } -returnCodes error -match glob -result "*unknown option*"
+
+test spice-7 {-mos p: devices and dummies are sg13_hv_pmos on the bulk VDD} -body {
+    set t [::sautune::interdigitated_mirror_spice idm_p 1 10 DAABAAD -mos p -s VDD -vss VDD \
+        -nets {A {g PB d PB} B {g PB d TS}}]
+    set out [list [lindex [split $t \n] 0]]
+    foreach ln [devlines $t] { lappend out [lrange $ln 0 5] [param $ln ng] }
+    set out
+} -result {{.subckt idm_p VDD PB TS} {XMA PB PB VDD VDD sg13_hv_pmos} 8.0 {XMB TS PB VDD VDD sg13_hv_pmos} 2.0 {XMDUM VDD VDD VDD VDD sg13_hv_pmos} 4.0}
+
+test spice-8 {-mos n is the default and gives sg13_hv_nmos} -body {
+    set a [::sautune::interdigitated_mirror_spice idm_t 2 1 DAAD]
+    set b [::sautune::interdigitated_mirror_spice idm_t 2 1 DAAD -mos n]
+    list [expr {$a eq $b}] [lindex [devline $a XMA] 5]
+} -result {1 sg13_hv_nmos}
+
+test spice-9 {-mos x, an empty -mos and -mos P are refused} -body {
+    set out {}
+    foreach m {x {} P} {
+        catch {::sautune::interdigitated_mirror_spice idm_t 2 1 DAAD -mos $m} e
+        lappend out $e
+    }
+    set out
+} -result {{interdigitated_mirror: device type 'x' is neither n (sg13_hv_nmos) nor p (sg13_hv_pmos)} {interdigitated_mirror: device type '' is neither n (sg13_hv_nmos) nor p (sg13_hv_pmos)} {interdigitated_mirror: device type 'P' is neither n (sg13_hv_nmos) nor p (sg13_hv_pmos)}}
 
 finish

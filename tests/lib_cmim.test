@@ -157,6 +157,12 @@ test cmim-nets-3 {a plate on the rail, or both plates on one net, is refused} -b
          [catch {plan 4 4 1 2 AB -nets {A {t X b X}}} e2] $e2
 } -result {1 {cmim_array: capacitor A has a plate on the rail VSS} 1 {cmim_array: capacitor A has both plates on X}}
 
+test cmim-nets-4 {a bottom plate on the rail: ports and tracks name it once} -body {
+    set P [plan 20.4 20.4 2 2 AA/AA -nets {A {t G b VSS}}]
+    set t [::sautune::cmim_array_spice cg 20.4 20.4 2 2 AA/AA -nets {A {t G b VSS}}]
+    list [dict get $P ports] [dict get $P tracks] [devlines $t]
+} -result {{G VSS} {G VSS} {{XCA G VSS cap_cmim w=20.4u l=20.4u m=4} {XCDUM VSS VSS cap_cmim w=20.4u l=20.4u m=12}}}
+
 test cmim-opts-1 {an unknown option, an odd option list, a garbled rail are refused} -body {
     list [catch {plan 4 4 1 1 A -ring 1}] [catch {plan 4 4 1 1 A -rail}] [catch {plan 4 4 1 1 A -rail "V SS"}]
 } -result {1 1 1}
