@@ -8,46 +8,47 @@ namespace eval ::sautune::ota {}
 
 # ---- parts ------------------------------------------------------------------
 
-# Each part is a subcell NAME_SUFFIX drawn by a primitive. Row top parts are
-# placed upside down above the routing channel, row bottom parts below it,
-# and the capacitor array right of the top row.
+# Each part is a subcell NAME_SUFFIX drawn by a primitive, in one of three
+# places: bottom parts lie under the routing channel with their pins up,
+# top parts lie upside down above it, and side parts stand above it turned
+# a quarter clockwise, their pins on the right. The capacitor array is
+# right of the top row, its buses on the channel.
 #   pb    MB2 (A), MT (B), MB3 (C): fingers of 1/10 um on VDD
-#   in    MP1 (A), MP2 (B): 4 fingers of 5/5 um a device
-#   mp3   MP3, mp4 MP4: 2 fingers of 5/2 um
-#   b6    MB6: 2 fingers of 0.5/20 um
-#   nb    MB0 (A), MB1 (B): fingers of 1/4 um on VSS
 #   b45   MB4 (A), MB5 (B): 2 fingers of 1/20 um a device
-#   mn12  MN1 (A), MN2 (B): 4 fingers of 2.5/10 um a device
-#   mn3   MN3, mn4 MN4: 2 fingers of 5/2 um
+#   b6    MB6: 2 fingers of 0.5/20 um
+#   in    MP1 (A), MP2 (B): 4 fingers of 5/5 um a device
 #   mo    Mo: 2 fingers of 2/4 um
+#   mp4   MP4, mp3 MP3, mn4 MN4, mn3 MN3: 2 fingers of 5/2 um
+#   mn12  MN1 (A), MN2 (B): 4 fingers of 2.5/10 um a device
+#   nb    MB0 (A), MB1 (B): fingers of 1/4 um on VSS
 #   cg    C_G: 4 x 4 units of 20.4 x 20.4 um
 proc ::sautune::ota::parts {} {
     set ring 0.5
     return [list \
-        pb   top    [list interdigitated_mirror 1 10 DAAAAD/DAAAAD/DABAAD/DAACAD/DAABAD/DAAAAD/DAAAAD \
+        pb   side   [list interdigitated_mirror 1 10 DAAAAD/DAAAAD/DABAAD/DAACAD/DAABAD/DAAAAD/DAAAAD \
                         -mos p -s VDD -vss VDD -ring $ring \
                         -nets {A {g PB d PB} B {g PB d TS} C {g PB d VBN}}] \
+        b45  side   [list interdigitated_mirror 1 20 DAD/DBD -s VSS -vss VSS -ring $ring \
+                        -nets {A {g VBN d VBN} B {g VBN d VBP}}] \
+        b6   side   [list interdigitated_mirror 0.5 20 DAD -mos p -s TS -vss VDD -ring $ring \
+                        -nets {A {g VBP d VBP}}] \
         in   top    [list common_centroid_pair p 5 5 4 2 \
                         -ga IN -da A1 -gb VC -db A2 -s TS -b VDD -ring $ring] \
-        mp3  top    [list interdigitated_mirror 5 2 DAD -mos p -s A1 -vss VDD -ring $ring \
-                        -nets {A {g VBP d X1}}] \
-        mp4  top    [list interdigitated_mirror 5 2 DAD -mos p -s A2 -vss VDD -ring $ring \
-                        -nets {A {g VBP d G}}] \
-        nb   bottom [list interdigitated_mirror 1 4 DAAAAAAAD/DAAABAAAD/DAAAAAAAD \
-                        -s VSS -vss VSS -ring $ring \
-                        -nets {A {g IBIAS d IBIAS} B {g IBIAS d PB}}] \
-        mn12 bottom [list interdigitated_mirror 2.5 10 DABD/DBAD -s VSS -vss VSS -ring $ring \
-                        -nets {A {g X1 d Y1} B {g X1 d Y2}}] \
         mo   bottom [list interdigitated_mirror 2 4 DAD -s VSS -vss VSS -ring $ring \
                         -nets {A {g G d SO}}] \
+        mp4  bottom [list interdigitated_mirror 5 2 DAD -mos p -s A2 -vss VDD -ring $ring \
+                        -nets {A {g VBP d G}}] \
+        mp3  bottom [list interdigitated_mirror 5 2 DAD -mos p -s A1 -vss VDD -ring $ring \
+                        -nets {A {g VBP d X1}}] \
         mn4  bottom [list interdigitated_mirror 5 2 DAD -s Y2 -vss VSS -ring $ring \
                         -nets {A {g VBN d G}}] \
         mn3  bottom [list interdigitated_mirror 5 2 DAD -s Y1 -vss VSS -ring $ring \
                         -nets {A {g VBN d X1}}] \
-        b45  bottom [list interdigitated_mirror 1 20 DABD -s VSS -vss VSS -ring $ring \
-                        -nets {A {g VBN d VBN} B {g VBN d VBP}}] \
-        b6   bottom [list interdigitated_mirror 0.5 20 DAD -mos p -s TS -vss VDD -ring $ring \
-                        -nets {A {g VBP d VBP}}] \
+        mn12 bottom [list interdigitated_mirror 2.5 10 DABD/DBAD -s VSS -vss VSS -ring $ring \
+                        -nets {A {g X1 d Y1} B {g X1 d Y2}}] \
+        nb   bottom [list interdigitated_mirror 1 4 DAAAAAAAD/DAAABAAAD/DAAAAAAAD \
+                        -s VSS -vss VSS -ring $ring \
+                        -nets {A {g IBIAS d IBIAS} B {g IBIAS d PB}}] \
         cg   cap    [list cmim_array 20.4 20.4 4 4 AAAA/AAAA/AAAA/AAAA \
                         -nets {A {t G b VSS}} -rail VSS]]
 }
@@ -81,14 +82,21 @@ proc ::sautune::ota::pin_rects {ports} {
     return $out
 }
 
+# Magic orientation of each place
+proc ::sautune::ota::orient {row} {
+    return [dict get {bottom {} top v side 90 cap {}} $row]
+}
+
 # point of a part's cell in the top cell
-# A part placed upside down keeps its lower left corner at (x,y).
-proc ::sautune::ota::to_top {bbox x y flip px py} {
+# The part's bounding box has its lower left corner at (x,y) whatever its
+# orientation; 90 is a quarter turn clockwise.
+proc ::sautune::ota::to_top {bbox x y orient px py} {
     lassign $bbox llx lly urx ury
-    if {$flip} {
-        return [list [expr {$x + $px - $llx}] [expr {$y + $ury - $py}]]
+    switch -- $orient {
+        v       { return [list [expr {$x + $px - $llx}] [expr {$y + $ury - $py}]] }
+        90      { return [list [expr {$x + $py - $lly}] [expr {$y + $urx - $px}]] }
+        default { return [list [expr {$x + $px - $llx}] [expr {$y + $py - $lly}]] }
     }
-    return [list [expr {$x + $px - $llx}] [expr {$y + $py - $lly}]]
 }
 
 # ---- drawing ----------------------------------------------------------------
@@ -135,25 +143,30 @@ proc ::sautune::mirror_ota {name args} {
 
     newcell $name
 
-    # placement: bottom row under the channel, top row upside down above it
+    # placement: bottom row under the channel, top and side parts above it
+    # A side part keeps a column a pin right of it for the pins' risers.
     set place [dict create]
     set xrow [dict create top 0 bottom 0]
     dict for {suffix c} $cells {
         set row [dict get $c row]
         if {$row eq "cap"} continue
+        set orient [ota::orient $row]
         lassign [dict get $c bbox] llx lly urx ury
-        set x [dict get $xrow $row]
-        if {$row eq "bottom"} {
-            set y [expr {-($ury - $lly)}]
-            set flip 0
-        } else {
-            set y $height
-            set flip 1
+        set wide [expr {$urx - $llx}]
+        switch $row {
+            bottom { set y [expr {$lly - $ury}] }
+            top    { set y $height }
+            side   {
+                set y $height
+                set wide [expr {$ury - $lly + 1.0 * ([llength [dict get $c ports]] + 1)}]
+            }
         }
+        set key [expr {$row eq "bottom" ? "bottom" : "top"}]
+        set x [dict get $xrow $key]
         box values $x $y $x $y
-        getcell [dict get $c cell] {*}[expr {$flip ? "v" : ""}]
-        dict set place $suffix [list $x $y $flip]
-        dict set xrow $row [expr {$x + $urx - $llx + $gap}]
+        getcell [dict get $c cell] {*}$orient
+        dict set place $suffix [list $x $y $orient]
+        dict set xrow $key [expr {$x + $wide + $gap}]
     }
 
     # capacitor array right of the top row, its G bus on the G track
@@ -164,44 +177,60 @@ proc ::sautune::mirror_ota {name args} {
     set y [expr {[dict get $ytrack G] - ($gy0 + $gy1) / 2.0 + $lly}]
     box values $x $y $x $y
     getcell [dict get $c cell]
-    dict set place cg [list $x $y 0]
+    dict set place cg [list $x $y {}]
     set xcap $x
 
-    # pins in the top cell, {net {x ybottom ytop row} ...}
+    # pins in the top cell, {net {x0 y0 x1 y1 row part} ...}
     set pins [dict create]
     dict for {suffix c} $cells {
-        lassign [dict get $place $suffix] x y flip
+        lassign [dict get $place $suffix] x y orient
         dict for {n r} [dict get $c pins] {
             lassign $r x0 y0 x1 y1
-            lassign [ota::to_top [dict get $c bbox] $x $y $flip $x0 $y0] ax ay
-            lassign [ota::to_top [dict get $c bbox] $x $y $flip $x1 $y1] bx by
-            dict lappend pins $n [list [expr {($ax + $bx) / 2.0}] [expr {min($ay, $by)}] \
-                [expr {max($ay, $by)}] [dict get $c row] $suffix]
+            lassign [ota::to_top [dict get $c bbox] $x $y $orient $x0 $y0] ax ay
+            lassign [ota::to_top [dict get $c bbox] $x $y $orient $x1 $y1] bx by
+            dict lappend pins $n [list [expr {min($ax, $bx)}] [expr {min($ay, $by)}] \
+                [expr {max($ax, $bx)}] [expr {max($ay, $by)}] [dict get $c row] $suffix]
         }
     }
 
     # stubs to the tracks
-    # Bottom pins rise in Metal3; top pins fall in Metal5 from a via stack,
-    # so the two never meet. The array's buses reach the tracks themselves.
+    # Bottom pins rise in Metal3, top pins fall in Metal5 from a via stack,
+    # and side pins run right in Metal3 to a riser of their own in Metal5.
+    # Metal3 and Metal5 never meet. The array's buses reach the tracks
+    # themselves.
     set hs [expr {$stubw / 2.0}]
     set span [dict create]
+    set riser [dict create]
     foreach n $tracks {
         set yt [dict get $ytrack $n]
         foreach p [dict get $pins $n] {
-            lassign $p xp yb ytp row suffix
+            lassign $p x0 y0 x1 y1 row suffix
             if {$n eq "SO"} continue
-            if {$n eq "G" && $row eq "bottom" && $xp > $xcap - $gap} {
+            set xp [expr {($x0 + $x1) / 2.0}]
+            set yp [expr {($y0 + $y1) / 2.0}]
+            if {$n eq "G" && $row eq "bottom" && $x1 > $xcap - $gap} {
                 error "mirror_ota: the G pin of $suffix lies under the capacitor array's VSS bus"
             }
             switch $row {
                 bottom {
-                    rect m3 [expr {$xp - $hs}] $ytp [expr {$xp + $hs}] [expr {$yt + $hs}]
+                    rect m3 [expr {$xp - $hs}] $y1 [expr {$xp + $hs}] [expr {$yt + $hs}]
                     via v3 $xp $yt
                 }
                 top {
-                    set ym [expr {($yb + $ytp) / 2.0}]
-                    via v34 $xp $ym
-                    rect m5 [expr {$xp - $hs}] [expr {$yt - $hs}] [expr {$xp + $hs}] $ym
+                    via v34 $xp $yp
+                    rect m5 [expr {$xp - $hs}] [expr {$yt - $hs}] [expr {$xp + $hs}] $yp
+                    via v4 $xp $yt
+                }
+                side {
+                    # one riser a pin, a column apart, right of the part
+                    dict incr riser $suffix
+                    lassign [dict get $place $suffix] xs
+                    set c [dict get $cells $suffix]
+                    lassign [dict get $c bbox] llx lly urx ury
+                    set xp [expr {$xs + $ury - $lly + 1.0 * [dict get $riser $suffix]}]
+                    rect m3 $x1 [expr {$yp - $hs}] [expr {$xp + $hs}] [expr {$yp + $hs}]
+                    via v34 $xp $yp
+                    rect m5 [expr {$xp - $hs}] [expr {$yt - $hs}] [expr {$xp + $hs}] $yp
                     via v4 $xp $yt
                 }
                 cap {
@@ -223,7 +252,8 @@ proc ::sautune::mirror_ota {name args} {
     }
 
     # output wire, Mo's drain to the SO pad
-    lassign [lindex [dict get $pins SO] 0] xp yb ytp
+    lassign [lindex [dict get $pins SO] 0] x0 yb x1 ytp
+    set xp [expr {($x0 + $x1) / 2.0}]
     set yt [dict get $ytrack SO]
     rect m3 [expr {$xp - $hs}] $ytp [expr {$xp + $hs}] [expr {$yt + $hs}]
     via v3 $xp $yt
@@ -244,9 +274,9 @@ proc ::sautune::mirror_ota {name args} {
             set x0 [tcl::mathfunc::min {*}[dict get $span $n]]
             pin $n m4 [expr {$x0 - $hs}] [expr {$yt - $trackw / 2.0}] [expr {$x0 + $padlen}] [expr {$yt + $trackw / 2.0}] $idx
         } else {
-            lassign [lindex [dict get $pins $n] 0] xp yb ytp
-            rect m3 [expr {$xp - $hs}] $yb [expr {$xp + $hs}] $ytp
-            pin $n m3 [expr {$xp - $hs}] $yb [expr {$xp + $hs}] $ytp $idx
+            lassign [lindex [dict get $pins $n] 0] x0 y0 x1 y1
+            rect m3 $x0 $y0 $x1 $y1
+            pin $n m3 $x0 $y0 $x1 $y1 $idx
         }
     }
     select top cell
