@@ -170,15 +170,14 @@ proc ::sautune::mirror_ota {name args} {
     }
 
     # capacitor array right of the top row, its G bus on the G track
+    set xcap [dict get $xrow top]
     set c [dict get $cells cg]
     lassign [dict get $c bbox] llx lly urx ury
     lassign [dict get $c pins G] gx0 gy0 gx1 gy1
-    set x [dict get $xrow top]
     set y [expr {[dict get $ytrack G] - ($gy0 + $gy1) / 2.0 + $lly}]
-    box values $x $y $x $y
+    box values $xcap $y $xcap $y
     getcell [dict get $c cell]
-    dict set place cg [list $x $y {}]
-    set xcap $x
+    dict set place cg [list $xcap $y {}]
 
     # pins in the top cell, {net {x0 y0 x1 y1 row part} ...}
     set pins [dict create]
