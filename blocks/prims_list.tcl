@@ -13,6 +13,7 @@ set ::sautune_cells {
     idm_2x045       interdigitated_mirror  {2 0.45 DAABBBBAAD}
     idm_5x1_ring    interdigitated_mirror  {5 1 DABBAD/DBAABD -ring 0.5}
     idm_3x2_ring    interdigitated_mirror  {3 2 DABCBAD/DCBABCD -ring 0.8}
+    idm_p2x1_nring  interdigitated_mirror  {2 1 DAABAAD -mos p -vss VDD -ring 0.5}
 
     ccp_n100_ring   common_centroid_pair   {n 5 5 4 2 -ring 0.5}
     ccp_p100_nring  common_centroid_pair   {p 5 5 4 2 -ring 0.5}

@@ -99,6 +99,41 @@ test ext-3 {L 0.452 um, W 1.002 um (off the grid): refused, or layout = netlist}
     return "layout W/L $sizes, netlist $net"
 } -match regexp -result {^(refused|match)$}
 
+# ---- p devices and a source on the bulk -------------------------------------
+
+test pmos-1 {-mos p 1/2 DAABAAD with its own NWell, and in a 0.5 um n+ ring: DRC clean} -body {
+    list [drawn_drc idm_p {::sautune::interdigitated_mirror idm_p 1 2 DAABAAD -mos p -s TS -vss VDD}] \
+         [drawn_drc idm_pr {::sautune::interdigitated_mirror idm_pr 1 2 DAABAAD -mos p -s TS -vss VDD -ring 0.5}]
+} -result {0 0}
+
+test pmos-2 {-mos p: every extracted finger is sg13_hv_pmos on the bulk VDD} -body {
+    set got [dict create]
+    foreach dev [extracted idm_pr sg13_hv_pmos] {
+        lassign $dev d g s b
+        if {$b ne "VDD"} { return "bulk $b in $dev" }
+        dict incr got $g
+    }
+    list [llength [extracted idm_pr sg13_hv_nmos]] [lsort -stride 2 $got]
+} -result {0 {GA 8 GB 2 VDD 4}}
+
+# Two devices on one gate net land on one column a track pitch apart; their
+# via pads failed M2.b before they were joined.
+test bulk-1 {source on VSS, two rows, both devices gated by IB: DRC clean} -body {
+    drawn_drc idm_s {::sautune::interdigitated_mirror idm_s 1 4 DAAABD/DBAAAD -s VSS -vss VSS \
+        -nets {A {g IB d IB} B {g IB d PB}} -ring 0.5}
+} -result 0
+
+test bulk-2 {source on VSS: each device between VSS and its drain, dummies all on VSS} -body {
+    set bad {}
+    foreach dev [extracted idm_s] {
+        lassign $dev d g s b
+        set want [dict get {VSS {VSS VSS} IB {IB VSS}} $g]
+        if {$g eq "IB" && [lsort [list $d $s]] eq {PB VSS}} continue
+        if {[lsort [list $d $s]] ne $want || $b ne "VSS"} { lappend bad $dev }
+    }
+    set bad
+} -result {}
+
 # ---- via stacks -------------------------------------------------------------
 
 test via-1 {via v1234 from Metal1 to Metal5 beside a v1: DRC clean} -body {

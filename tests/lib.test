@@ -173,7 +173,7 @@ test dummy-drain-2 {every interdigitated_mirror instance of blocks/prims_list.tc
         lappend out $cell [dummies_at_drains $frows]
     }
     set out
-} -result {idm_2x045 {} idm_5x1_ring {} idm_3x2_ring {}}
+} -result {idm_2x045 {} idm_5x1_ring {} idm_3x2_ring {} idm_p2x1_nring {}}
 
 # slot_net names an odd slot after its right finger, so the walk sees dummy
 # finger 4 of this row (refused by the check) beside drain slot 5.
