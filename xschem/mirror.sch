@@ -59,9 +59,9 @@ C {devices/lab_pin.sym} 380 -900 0 1 {name=lMCLb lab=VDD}
 T {ladder current from IBIAS} 300 -780 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 360 -600 0 0 {name=MLN
 l=4u
-w=40u
-ng=40
-m=1
+w=1u
+ng=1
+m=40
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -83,9 +83,9 @@ C {devices/lab_pin.sym} 380 -670 0 1 {name=lMLNCu lab=NN}
 C {devices/lab_pin.sym} 380 -700 0 1 {name=lMLNCb lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 560 -600 0 0 {name=MLM
 l=4u
-w=40u
-ng=40
-m=1
+w=1u
+ng=1
+m=40
 model=sg13_hv_nmos
 spiceprefix=X
 }

@@ -81,8 +81,12 @@ The following inputs are refused with an error, before anything is drawn
 or written: a map character other than A to Z, a row of the wrong length, the wrong number of
 rows, an empty map or row, a map of dummies only, a letter that is not in
 -caps, a -caps letter with no unit, -nets for a capacitor the map lacks or
-without both t and b, a plate on the rail, both plates on one net, a unit
+without both t and b, a top plate on the rail, both plates on one net, a unit
 side off the grid, below the smallest unit or above MIM.g, and unknown options.
+
+A bottom plate may be the rail itself, as for a capacitor to ground
+(`-nets {A {t G b VSS}} -rail VSS`). The rail is then one port and one
+track, shared by the capacitor's bottom plates and the dummies.
 
 The writer gives one `cap_cmim` line per capacitor (top plate first, w, l
 and m = its units) and one line for the dummies with both ends on the rail.

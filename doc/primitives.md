@@ -29,7 +29,7 @@ table.
 | primitive | devices | arrangement |
 |---|---|---|
 | `guard_ring` | none (a tie) | closed p+ substrate ring, or n+ ring in NWell (`kind n`) |
-| `interdigitated_mirror` | sg13_hv_nmos | units of two fingers around a shared drain, from a pattern such as `DAABBBBAAD`, dummy units at both row ends |
+| `interdigitated_mirror` | sg13_hv_nmos or sg13_hv_pmos | units of two fingers around a shared drain, from a pattern such as `DAABBBBAAD`, dummy units at both row ends |
 | `common_centroid_pair` | sg13_hv_nmos or sg13_hv_pmos | two devices in ABBA/BAAB rows, dummy units on every side |
 | `cmim_array` | cap_cmim | unit capacitors on a grid, a ring of dummy units, an assignment map |
 | `rppd_ladder` | rppd | N units in series with every tap on metal, a dummy unit at each end |
@@ -64,6 +64,7 @@ in the kit's DRC deck and matches its netlist in LVS in CI2.
 | idm_2x045 | interdigitated_mirror | 2/0.45 um fingers, `DAABBBBAAD` | 205.8 | 35.9 |
 | idm_5x1_ring | interdigitated_mirror | 5/1 um, `DABBAD/DBAABD`, 0.5 um p+ ring | 672.6 | 78.2 |
 | idm_3x2_ring | interdigitated_mirror | 3/2 um, three devices, 0.8 um p+ ring | 1126.2 | 155.1 |
+| idm_p2x1_nring | interdigitated_mirror | pmos, 2/1 um, `DAABAAD`, 0.5 um n+ NWell ring on VDD | 352.7 | 39.0 |
 | ccp_n100_ring | common_centroid_pair | nmos, 4 fingers of 5/5 um a device, 2 rows, 0.5 um p+ ring | 2274.5 | 173.6 |
 | ccp_p100_nring | common_centroid_pair | pmos, as above, 0.5 um n+ NWell ring on VDD | 2323.4 | 173.6 |
 | ccp_n4 | common_centroid_pair | nmos, 4 fingers of 1/1 um a device, 1 row | 408.4 | 46.3 |
@@ -72,6 +73,12 @@ in the kit's DRC deck and matches its netlist in LVS in CI2.
 | cmim_1to3 | cmim_array | 2 x 2 units of 4 x 4 um, A:B = 1:3, 12 dummies | 1209.9 | 100.5 |
 | rpl_64_1x1285 | rppd_ladder | 64 units of 1.0/1.285 um (400 Ohm), the trim ladder | 686.9 | 58.2 |
 | rpl_8_05x1 | rppd_ladder | 8 units of 0.5/1.0 um, the least rppd | 87.4 | 6.5 |
+
+The row idm_p2x1_nring comes from run P1 (`taskset -c 0,1 signoff run
+signoff/prims.toml --only drc,lvs,pex -v` on the content of commit 7bb161a,
+2026-12-25), in which it was clean in the kit's DRC deck and matched its
+netlist in LVS (3 devices, 6 ports). Every other cell gave the same area
+and wiring capacitance in P1 as in CI2.
 
 The ring alone (`ring_12x6`, a 0.5 um p+ ring around 12 x 6 um on VSS) is
 listed too. It is clean in the kit's DRC deck, and its area is 102.09 um2
@@ -170,8 +177,15 @@ block makes a diode. The options are listed in the following table.
 |---|---|---|
 | -nets | {} | device letter to `{g GATENET d DRAINNET}`; a letter not listed gets G<letter> and D<letter> |
 | -s | S | common source |
-| -vss | VSS | substrate, ties and dummy gates |
-| -ring | 0 | width of a closed p+ guard ring, 0 for none |
+| -vss | VSS | bulk (substrate or well), ties and dummy gates |
+| -ring | 0 | width of a closed guard ring, 0 for none |
+| -mos | n | device type, n (sg13_hv_nmos) or p (sg13_hv_pmos) |
+
+A p mirror has n+ ties in its NWell, and its ring is an n+ ring in NWell.
+Without a ring, one NWell covers the rows. The source may be the bulk net
+itself (`-s VSS -vss VSS`), which gives one column and one port for both.
+Two devices that share a gate net land on one column a track pitch apart,
+and their via pads are joined in Metal2 to keep M2.b.
 
 ### 5.2 The pair cell and its bench
 
