@@ -7,7 +7,8 @@ source [file join $root study ota_study.tcl]
 
 # The stand-in is mirror_core of tests/cases/ota_ol_core.sp with the real
 # first stage of mirror_ota, edited by the test: a source of tb_vos in
-# series with MP1's gate, the stage's output moved to G1 with tb_gshift
+# series with MP1's gate, the stage's output (MP4, MN4 and every unit of
+# C_G) moved to G1 with tb_gshift
 # from G1 down to G, and Mo replaced by a sink of tb_gmo (V(G) - tb_vg),
 # at most tb_momax. Every figure of the point follows by hand.
 set base [file join $root build ota_ol_test]
@@ -26,14 +27,21 @@ proc edit {text from to} {
     return $text
 }
 
+# every match, at least one
+proc edit_all {text from to} {
+    set n [regsub -all -line -- $from $text $to text]
+    if {$n < 1} { error "ota_ol test: '$from' is not in the OTA netlist" }
+    return $text
+}
+
 proc standin {} {
     set f [open [file join $::root build netlist mirror_ota.spice]]
     set text [read $f]
     close $f
     set text [edit $text {^(XMP1 A1) IN (TS .*)$} "\\1 INT \\2\nVtbos INT IN dc {tb_vos}"]
-    set text [edit $text {^(XMP4) G (VBP A2 .*)$} {\1 G1 \2}]
+    set text [edit $text {^(XMP4) G (VBP A2 .*)$} "\\1 G1 \\2\nVtbg G1 G dc {tb_gshift}"]
     set text [edit $text {^(XMN4) G (VBN Y2 .*)$} {\1 G1 \2}]
-    set text [edit $text {^(XCG) G (VSS .*)$} "\\1 G1 \\2\nVtbg G1 G dc {tb_gshift}"]
+    set text [edit_all $text {^(XCG\S*) G (VSS .*)$} {\1 G1 \2}]
     set text [edit $text {^XMO SO G VSS .*$} "BMO SO VSS I = min({tb_gmo}*(v(G) - {tb_vg}), {tb_momax})"]
     set path [file join $::base mirror_ota_tb.spice]
     set f [open $path w]

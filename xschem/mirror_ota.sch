@@ -400,11 +400,11 @@ C {devices/lab_pin.sym} 1580 1420 0 1 {name=lMDN4b lab=VSS}
 T {compensation} -40 1040 0 0 0.3 0.3 {}
 N 0 1130 0 1100 {lab=G}
 N 0 1190 0 1220 {lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 0 1160 0 0 {name=CG
+C {sg13g2_pr/cap_cmim.sym} 0 1160 0 0 {name=CG[15:0]
 model=cap_cmim
 w=20.4u
 l=20.4u
-m=16
+m=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 0 1100 0 1 {name=lCGt lab=G}

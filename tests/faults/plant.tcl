@@ -48,7 +48,7 @@ proc fault_caught {clean planted} {
 # ---- copy, build, run -------------------------------------------------------
 
 # copy of the working tree at build/faults/NAME with PATCH applied ("" for
-# none); mirror_core built and run through signoff drc and lvs there
+# none); the mirror's cells built and run through signoff drc and lvs there
 # Each step runs from the copy's root, so nothing in the working tree is
 # written but build/faults.
 proc fault_run {root name patch} {
@@ -72,8 +72,10 @@ proc fault_run {root name patch} {
     }
 
     # build as the Makefile does
-    if {[catch {exec make -C $copy build/gds/.mirror build/netlist/mirror_core.spice >& [file join $copy make.log]}]} {
-        error "the build of mirror_core failed in $copy (make.log)"
+    # every laid-out cell of the mirror's list needs its netlist
+    if {[catch {exec make -C $copy build/gds/.mirror build/netlist/mirror_core.spice \
+            build/netlist/mirror_ota.spice >& [file join $copy make.log]}]} {
+        error "the build of the mirror's cells failed in $copy (make.log)"
     }
 
     # signoff exits 1 when a check fails, which is the expected case here

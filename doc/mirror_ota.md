@@ -1,0 +1,214 @@
+# mirror_ota layout
+
+## 1. The cell
+
+mirror_ota is the first stage of the mirror's OTA, a folded-cascode stage
+with a p-channel input pair (MP1 on IN, MP2 on VC), p cascodes MP3 and MP4,
+n cascodes MN3 and MN4, the low-voltage cascode load MN1 and MN2, the bias
+chain MB0 to MB6 with the tail MT, the sink Mo and the compensation
+capacitor C_G from G to VSS. Its circuit and sizing are described in
+*mirror_ota: first design study*. The layout is drawn in Magic by
+`blocks/mirror_ota.tcl` (`::sautune::mirror_ota`), listed in
+`blocks/mirror_list.tcl`, and built by `make layout` into
+`build/gds/mirror_ota.gds`. LVS matches it against the xschem netlist of
+`xschem/mirror_ota.sch`.
+
+Every device group is a subcell drawn by a primitive of the library
+(*Layout-primitive library*), and the top cell places the subcells and
+wires them in Metal3 to Metal5. No device is drawn in the top cell.
+
+## 2. Ports
+
+The ports are labelled on metal in the top cell, in the order of the
+schematic's symbol, as listed in the following table.
+
+| port | layer | place | function |
+|---|---|---|---|
+| VDD | Metal4 | pad at the left edge, on its channel track | 3.3 V supply, bulk of every p device |
+| VSS | Metal4 | pad at the left edge, on its channel track | ground, bulk of every n device, C_G's bottom plate |
+| IN | Metal3 | on MP1's gate column of the input pair | non-inverting input |
+| VC | Metal3 | on MP2's gate column of the input pair | inverting input |
+| IBIAS | Metal3 | on the gate column of MB0 and MB1 | bias current input |
+| G | Metal4 | on its channel track, at its left end | first-stage output, C_G's top plate |
+| SO | Metal4 | pad at the left edge, on its own track | drain of Mo |
+
+IN, VC and IBIAS each reach one part only, so they are labelled on that
+part's pin and have no track. This keeps IN and VC short. A block above
+mirror_ota must reach them from the channel.
+
+## 3. Parts
+
+Each part is one primitive cell with its own 0.5 um guard ring: a p+ ring
+tied to VSS around n devices, and an n+ ring in NWell tied to VDD around p
+devices. Every part holds dummy units at its row ends. The parts are listed
+in the following table, with fingers as W/L in um.
+
+| part | devices | primitive | fingers | pattern |
+|---|---|---|---|---|
+| pb | MB2 (A), MT (B), MB3 (C) | interdigitated_mirror, p, source VDD | 50, 4, 2 of 1/10 | 7 rows of 4 units, B and C in the middle rows |
+| b45 | MB4 (A), MB5 (B) | interdigitated_mirror, n, source VSS | 2 and 2 of 1/20 | `DAD/DBD` |
+| b6 | MB6 | interdigitated_mirror, p, source TS | 2 of 0.5/20 | `DAD` |
+| in | MP1 (A), MP2 (B) | common_centroid_pair, p, source TS | 4 and 4 of 5/5 | ABBA/BAAB in 2 rows, dummy rows above and below |
+| mo | Mo | interdigitated_mirror, n, source VSS | 2 of 2/4 | `DAD` |
+| mp4, mp3 | MP4, MP3 | interdigitated_mirror, p, sources A2 and A1 | 2 of 5/2 each | `DAD`, two equal cells side by side |
+| mn4, mn3 | MN4, MN3 | interdigitated_mirror, n, sources Y2 and Y1 | 2 of 5/2 each | `DAD`, two equal cells side by side |
+| mn12 | MN1 (A), MN2 (B) | interdigitated_mirror, n, source VSS | 4 and 4 of 2.5/10 | `DABD/DBAD`, common centroid in x and y |
+| nb | MB0 (A), MB1 (B) | interdigitated_mirror, n, source VSS | 40 and 2 of 1/4 | 3 rows of 7 units, B in the middle |
+| cg | C_G | cmim_array | 16 units of 20.4 x 20.4 | 4 x 4 units in a ring of 20 dummy units |
+
+MP3 and MP4, and MN3 and MN4, have different sources, so each device is a
+cell of its own, and the two cells of a pair are equal and placed side by
+side. MT is placed in pb with MB2 and MB3 because all three share the gate
+PB and the source VDD, so the tail current is a ratio of fingers of one
+array. The dummies of a part share its source diffusion. Where that source
+is a signal net (TS, A1, A2, Y1, Y2), the dummies are in the schematic
+too (section 6).
+
+## 4. Floorplan
+
+The top cell is built around one horizontal routing channel, 12.6 um high,
+between y = 0 and y = 12.6 um. It holds 13 Metal4 tracks at a 0.8 um pitch,
+one for each net that two parts share and for VDD and SO: from the top,
+G, VSS, VDD, PB, TS, VBN, VBP, A1, A2, SO, X1, Y2 and Y1. The parts are
+placed as follows (x from the left edge of the pads, in um).
+
+| place | parts, left to right | orientation | pins |
+|---|---|---|---|
+| below the channel | mo (0 to 32), mp4, mp3, mn4, mn3 (35 to 132), mn12 (134 to 225), nb (227 to 313) | as drawn | up, Metal3 risers to the tracks |
+| above the channel, left | pb (0 to 49), b45 (57 to 72), b6 (79 to 88) | turned a quarter clockwise, standing | right, Metal3 to a Metal5 riser a pin |
+| above the channel, middle | in (95 to 149) | upside down | down, Metal5 from a via stack |
+| above the channel, right | cg (152 to 303) | as drawn | its G and VSS buses lie on the G and VSS tracks |
+
+Risers from below are Metal3 and risers from above are Metal5, so the two
+never meet, and the tracks run in Metal4 between them. The long-L parts
+(pb, b45, b6) stand beside C_G, whose height (135 um) sets the height of
+the cell. The G pins of mo, mp4 and mn4 lie left of the array, because
+the array's VSS bus runs in Metal3 under its whole width just below the G
+track. The generator refuses a G pin of the lower row under the array.
+
+C_G is a cmim_array of 4 x 4 active units of 20.4 x 20.4 um in a ring of
+20 dummy units, all dummies with both plates on VSS. MIM.g allows at most
+5625 um2 for one plate, so the 81.6 x 81.6 um plate of the study is split
+into 16 units of the same total area. The cap_cmim model gives 10.040 pF
+for the 16 units against 10.001 pF for the single plate at typical
+*(scratch, not a project run: an ngspice AC run of the two forms with the
+kit's cornerCAP.lib cap_typ)*.
+
+## 5. Size and wiring capacitance
+
+The size and the extracted wiring capacitance from run L1 (section 7) are
+given in the following table.
+
+| figure | value | source |
+|---|---|---|
+| area | 52829 um2 | signoff's `mirror_ota.area_um2` |
+| bounding box | 314.55 x 167.95 um | the GDS of the same build, read with klayout.db |
+| extracted wiring capacitance | 1669.8 fF | signoff's `mirror_ota.wiring_fF` |
+| G | 261.2 fF, of which 250.9 fF to VSS | summed from signoff's extracted netlist of mirror_ota |
+| IN | 60.2 fF, of which 32.3 fF to VDD and 18.7 fF to VC | as above |
+| VC | 47.2 fF | as above |
+
+Most of G's wiring capacitance lies inside the capacitor array, between
+its top-plate tracks and the VSS rail, and it adds 2.5 % to C_G. The
+tracks of G in the channel add about 10 fF. IN's capacitance is that of
+the input pair's own gate tracks inside `in`, where the tracks of IN and VC
+run side by side over the NWell.
+
+## 6. Schematic changes
+
+The primitives draw units of two fingers, and the kit's MIM rule limits a
+plate to 5625 um2, so `xschem/mirror_ota.sch` was changed to describe the
+devices as drawn. Each device keeps its total W and L. A split device is
+written as m fingers of the drawn finger width (`w` the finger, `ng=1`,
+`m` the count). Written as one device with `ng` fingers, the same
+schematic left the closed loop of `benches/ota_loop.sp` without a valid
+operating point (ngspice's gmin and source stepping failed and the loop
+settled away from IN = 1.2 V), while the m form converges as before. The
+changes are listed in the following table.
+
+| device | before (W/L, ng, m) | after (finger W/L, m) | total W/L (um) |
+|---|---|---|---|
+| MB0 | 2/4, 1, 20 | 1/4, 40 | 40/4 |
+| MB1 | 2/4, 1, 1 | 1/4, 2 | 2/4 |
+| MB2 | 2/10, 1, 25 | 1/10, 50 | 50/10 |
+| MT | 2/10, 1, 2 | 1/10, 4 | 4/10 |
+| MB3 | 2/10, 1, 1 | 1/10, 2 | 2/10 |
+| MB4, MB5 | 2/20, 1, 1 | 1/20, 2 | 2/20 |
+| MB6 | 1/20, 1, 1 | 0.5/20, 2 | 1/20 |
+| MP1, MP2 | 20/5, 2, 1 | 5/5, 4 | 20/5 |
+| MP3, MP4 | 10/2, 1, 1 | 5/2, 2 | 10/2 |
+| MN3, MN4 | 10/2, 1, 1 | 5/2, 2 | 10/2 |
+| MN1, MN2 | 10/10, 1, 1 | 2.5/10, 4 | 10/10 |
+| MO | 4/4, 1, 1 | 2/4, 2 | 4/4 |
+| CG | 81.6 x 81.6, m 1 | 20.4 x 20.4, m 16 | 6658.6 um2 |
+
+MB1 is a single 2/4 um finger in the study, which a unit of two fingers
+cannot draw, so MB0 and MB1 both use fingers of 1/4 um. A 1 um finger
+carries 5.6 % less current than a 2 um finger at MB0's gate voltage at tt
+27 C *(scratch, not a project run: an ngspice operating point of the two
+forms at 1 uA into MB0)*, so the ratio of MB1 to MB0 holds only if both
+use the same finger. The mirror's ladder copies MLN and MLM in
+`xschem/mirror.sch`, which must equal MB0, were changed alike to 40
+fingers of 1/4 um.
+
+Six dummy devices were added. Signoff's LVS drops a dummy only when all its
+terminals are on one net, so the dummies whose diffusions share a signal
+source are written out, each with its gate on its bulk, as listed in the
+following table.
+
+| device | type | fingers | drain = source, gate, bulk |
+|---|---|---|---|
+| MDIN | p | 24 of 5/5 | TS, VDD, VDD |
+| MDB6 | p | 4 of 0.5/20 | TS, VDD, VDD |
+| MDP3, MDP4 | p | 4 of 5/2 each | A1 and A2, VDD, VDD |
+| MDN3, MDN4 | n | 4 of 5/2 each | Y1 and Y2, VSS, VSS |
+
+The study's hand figures still hold on the changed schematic (run H1,
+section 7). The first-stage gain A1 of the study's hand run at tt 27 C
+moved from 90.26 dB (`tclsh tests/ota_hand.tcl` on the content of
+09d0e89, in a scratch copy) to 92.51 dB, and its Pelgrom offset sigma
+stayed at 1.177 mV.
+
+## 7. Sign-off
+
+The runs behind the figures of this datasheet are listed in the following
+table. Each ran on 2026-12-25 in the worktree of this layout, on two cores
+(`taskset -c 0,1`).
+
+| run | command | commit | result |
+|---|---|---|---|
+| L1 | `signoff run signoff/mirror.toml --only drc,lvs,pex -v` | 125e292 | `SIGNOFF PARTIAL`, drc, lvs and pex passed on mirror_core and mirror_ota |
+| F1 | the same with `--only drc,lvs`, on a copy with `tests/faults/ota_output_open.patch` applied and `make layout netlist` | 125e292 | lvs failed on mirror_ota only |
+| F2 | as F1, with `tests/faults/comp_cap_removed.patch` | 125e292 | drc and lvs passed (23 devices) |
+| H1 | `tclsh tests/ota_hand.tcl` and `tclsh tests/ota_gain_hand.tcl` | 125e292 | both passed |
+
+The results of L1 for mirror_ota are given in the following table. The
+drc time covers both cells, which signoff checks in one run of the kit's
+deck.
+
+| check | result | time |
+|---|---|---|
+| drc | no violation in the kit's KLayout deck | 18.4 s (both cells) |
+| lvs | 24 devices and 7 ports match | 3.1 s (both cells); Magic extraction of mirror_ota 2.4 s, netgen 0.2 s |
+| pex | 1670 fF and no resistors of wiring | 2.9 s (both cells) |
+
+`make layout` draws mirror_ota in Magic in 1.1 s, with no Magic DRC error.
+`signoff extract signoff/mirror.toml mirror_ota` writes the netlist that
+the rows of mirror_ota read, `build/extracted/mirror_ota.spice`.
+
+## 8. Planted faults
+
+Two planted faults act on the layout. `tests/faults/ota_output_open.patch`
+leaves out the wire from Mo's drain to the SO pad, and signoff's lvs
+reports in F1 that port SO lacks Mo's drain. `tests/faults/comp_cap_removed.patch`
+takes C_G out of the schematic and out of the generator's parts, so that
+layout and schematic still agree (F2) and only the loop's phase-margin rows
+can catch it, as their fault entries expect.
+
+## 9. Not checked
+
+- The rows of mirror_ota (ota_gain, ota_offset) and of the whole mirror
+  were not run on the extracted netlist for this datasheet.
+- LVS does not show that a guard ring is closed, as for every primitive.
+- Wide-metal spacing rules and LU.b are not measured by an own script.
+- Antenna rules are not run.
