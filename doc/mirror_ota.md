@@ -120,10 +120,14 @@ The primitives draw units of two fingers, and the kit's MIM rule limits a
 plate to 5625 um2, so `xschem/mirror_ota.sch` was changed to describe the
 devices as drawn. Each device keeps its total W and L. A split device is
 written as m fingers of the drawn finger width (`w` the finger, `ng=1`,
-`m` the count). Written as one device with `ng` fingers, the same
-schematic left the closed loop of `benches/ota_loop.sp` without a valid
-operating point (ngspice's gmin and source stepping failed and the loop
-settled away from IN = 1.2 V), while the m form converges as before. The
+`m` the count), and C_G as 16 instances of one unit (`name=CG[15:0]`,
+which xschem writes as XCG[15] to XCG[0]). Both forms were chosen because
+the closed-loop operating points of the benches are sensitive to how the
+devices are written. With each split device as one device of `ng`
+fingers, `benches/ota_loop.sp` lost its operating point (ngspice's gmin
+and source stepping failed, and the loop settled away from IN = 1.2 V).
+With C_G as one line of `m=16`, the DC sweep of `benches/iq.sp` stopped
+after 3 of 13 points. The forms of the table converge in both. The
 changes are listed in the following table.
 
 | device | before (W/L, ng, m) | after (finger W/L, m) | total W/L (um) |
@@ -140,7 +144,7 @@ changes are listed in the following table.
 | MN3, MN4 | 10/2, 1, 1 | 5/2, 2 | 10/2 |
 | MN1, MN2 | 10/10, 1, 1 | 2.5/10, 4 | 10/10 |
 | MO | 4/4, 1, 1 | 2/4, 2 | 4/4 |
-| CG | 81.6 x 81.6, m 1 | 20.4 x 20.4, m 16 | 6658.6 um2 |
+| CG | 81.6 x 81.6, m 1 | 20.4 x 20.4, 16 instances CG[15:0] | 6658.6 um2 |
 
 MB1 is a single 2/4 um finger in the study, which a unit of two fingers
 cannot draw, so MB0 and MB1 both use fingers of 1/4 um. A 1 um finger
@@ -166,8 +170,10 @@ following table.
 The study's hand figures still hold on the changed schematic (run H1,
 section 7). The first-stage gain A1 of the study's hand run at tt 27 C
 moved from 90.26 dB (`tclsh tests/ota_hand.tcl` on the content of
-09d0e89, in a scratch copy) to 92.51 dB, and its Pelgrom offset sigma
-stayed at 1.177 mV.
+09d0e89, in a scratch copy) to 93.13 dB, and its Pelgrom offset sigma
+stayed at 1.177 mV. The study's hand value of C_G is now the symbol's
+formula for 16 units of 20.4 um, whose perimeter is four times that of the
+single plate.
 
 ## 7. Sign-off
 
