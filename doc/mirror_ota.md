@@ -70,7 +70,7 @@ The top cell is built around one horizontal routing channel, 12.6 um high,
 between y = 0 and y = 12.6 um. It holds 13 Metal4 tracks at a 0.8 um pitch,
 one for each net that two parts share and for VDD and SO: from the top,
 G, VSS, VDD, PB, TS, VBN, VBP, A1, A2, SO, X1, Y2 and Y1. The parts are
-placed as follows (x from the left edge of the pads, in um).
+placed as follows (x in um in the cell's coordinates, where the pads begin at x = -1.6 um).
 
 | place | parts, left to right | orientation | pins |
 |---|---|---|---|
@@ -121,14 +121,8 @@ plate to 5625 um2, so `xschem/mirror_ota.sch` was changed to describe the
 devices as drawn. Each device keeps its total W and L. A split device is
 written as m fingers of the drawn finger width (`w` the finger, `ng=1`,
 `m` the count), and C_G as 16 instances of one unit (`name=CG[15:0]`,
-which xschem writes as XCG[15] to XCG[0]). Both forms were chosen because
-the closed-loop operating points of the benches are sensitive to how the
-devices are written. With each split device as one device of `ng`
-fingers, `benches/ota_loop.sp` lost its operating point (ngspice's gmin
-and source stepping failed, and the loop settled away from IN = 1.2 V).
-With C_G as one line of `m=16`, the DC sweep of `benches/iq.sp` stopped
-after 3 of 13 points. The forms of the table converge in both. The
-changes are listed in the following table.
+which xschem writes as XCG[15] to XCG[0]). The changes are listed in the
+following table.
 
 | device | before (W/L, ng, m) | after (finger W/L, m) | total W/L (um) |
 |---|---|---|---|
@@ -155,10 +149,10 @@ use the same finger. The mirror's ladder copies MLN and MLM in
 `xschem/mirror.sch`, which must equal MB0, were changed alike to 40
 fingers of 1/4 um.
 
-Six dummy devices were added. Signoff's LVS drops a dummy only when all its
-terminals are on one net, so the dummies whose diffusions share a signal
-source are written out, each with its gate on its bulk, as listed in the
-following table.
+Six dummy devices were added. signoff's LVS dropped the dummies whose
+terminals are all on one net, and counted the others as devices, so the
+dummies that share a signal source are written out, each with its gate on
+its bulk, as listed in the following table.
 
 | device | type | fingers | drain = source, gate, bulk |
 |---|---|---|---|
@@ -167,36 +161,53 @@ following table.
 | MDP3, MDP4 | p | 4 of 5/2 each | A1 and A2, VDD, VDD |
 | MDN3, MDN4 | n | 4 of 5/2 each | Y1 and Y2, VSS, VSS |
 
-The study's hand figures still hold on the changed schematic (run H1,
-section 7). The first-stage gain A1 of the study's hand run at tt 27 C
-moved from 90.26 dB (`tclsh tests/ota_hand.tcl` on the content of
-09d0e89, in a scratch copy) to 93.13 dB, and its Pelgrom offset sigma
-stayed at 1.177 mV. The study's hand value of C_G is now the symbol's
-formula for 16 units of 20.4 um, whose perimeter is four times that of the
-single plate.
+The operating points of the mirror's benches on the schematic depend on
+how the devices are written, and which bench converges changed from one
+form to the next. The forms above were chosen because they kept the most
+of them. The outcomes of the forms that were tried on the hand checks
+(section 7) are given in the following table.
+
+| devices, C_G | ota_hand | iq_hand | trim_step_hand | mirror_loop_hand |
+|---|---|---|---|---|
+| one device of `ng` fingers, `m=16` | fails, no loop operating point | not run | not run | not run |
+| m fingers, `m=16` | passes | fails, DC sweep stops at 3 of 13 points | fails | passes |
+| m fingers, 16 instances (as committed) | passes | passes | fails | fails, the bench probes C_G as one device |
+
+trim_step_hand fails in every form that was tried: on the content of
+09d0e89 in a scratch copy, writing MP1 and MP2 alone as 4 fingers of
+5/5 um was enough to make the trim bench lose its operating point at code
+10. Both failures are listed as misses in `tests/misses.txt`.
+
+The study's hand figures still hold (run H1). The first-stage gain A1 of
+the study's hand run at tt 27 C moved from 90.26 dB (`tclsh
+tests/ota_hand.tcl` on the content of 09d0e89, in a scratch copy) to
+93.13 dB, and its Pelgrom offset sigma stayed at 1.177 mV. The study's
+hand value of C_G is now the symbol's formula for 16 units of 20.4 um,
+whose perimeter is four times that of the single plate.
 
 ## 7. Sign-off
 
 The runs behind the figures of this datasheet are listed in the following
 table. Each ran on 2026-12-25 in the worktree of this layout, on two cores
-(`taskset -c 0,1`).
+(`taskset -c 0,1`), at commit 943e8fc.
 
-| run | command | commit | result |
-|---|---|---|---|
-| L1 | `signoff run signoff/mirror.toml --only drc,lvs,pex -v` | 125e292 | `SIGNOFF PARTIAL`, drc, lvs and pex passed on mirror_core and mirror_ota |
-| F1 | the same with `--only drc,lvs`, on a copy with `tests/faults/ota_output_open.patch` applied and `make layout netlist` | 125e292 | lvs failed on mirror_ota only |
-| F2 | as F1, with `tests/faults/comp_cap_removed.patch` | 125e292 | drc and lvs passed (23 devices) |
-| H1 | `tclsh tests/ota_hand.tcl` and `tclsh tests/ota_gain_hand.tcl` | 125e292 | both passed |
+| run | command | result |
+|---|---|---|
+| L1 | `signoff run signoff/mirror.toml --only drc,lvs,pex -v` | `SIGNOFF PARTIAL`, drc, lvs and pex passed on mirror_core and mirror_ota |
+| F1 | `signoff run signoff/mirror.toml --only drc,lvs -v` in a copy with `tests/faults/ota_output_open.patch` applied, after `make layout netlist` | lvs failed on mirror_ota only |
+| F2 | as F1, with `tests/faults/comp_cap_removed.patch` | drc and lvs passed (23 devices) |
+| H1 | `tclsh tests/NAME.tcl` for ota_hand, ota_gain_hand, iq_hand, trim_step_hand and mirror_loop_hand | the first three passed, the last two failed (section 6) |
+| S1 | `signoff sim signoff/mirror.toml loop --schematic --corner tt --at temp=27 --at iin=1e-9 --at gain=0.1 --samples 0` | phase margin 68.66 deg on the schematic |
 
-The results of L1 for mirror_ota are given in the following table. The
-drc time covers both cells, which signoff checks in one run of the kit's
-deck.
+The results of L1 for mirror_ota are given in the following table. signoff
+checks both cells of the configuration in one run of the kit's DRC deck and
+extracts them side by side, so the check times cover both cells.
 
 | check | result | time |
 |---|---|---|
-| drc | no violation in the kit's KLayout deck | 18.4 s (both cells) |
-| lvs | 24 devices and 7 ports match | 3.1 s (both cells); Magic extraction of mirror_ota 2.4 s, netgen 0.2 s |
-| pex | 1670 fF and no resistors of wiring | 2.9 s (both cells) |
+| drc | no violation in the kit's KLayout deck | 10.5 s (both cells) |
+| lvs | 39 devices and 7 ports match | 2.0 s (both cells); Magic extraction of mirror_ota 1.6 s, netgen 0.1 s |
+| pex | 1670 fF and no resistors of wiring | 1.9 s (both cells) |
 
 `make layout` draws mirror_ota in Magic in 1.1 s, with no Magic DRC error.
 `signoff extract signoff/mirror.toml mirror_ota` writes the netlist that
