@@ -72,12 +72,19 @@ proc ::sautune::ota::geo {} {
 }
 
 # port rectangles of the edit cell, {NAME {x0 y0 x1 y1} ...}
+# Magic's findlabel leaves the box alone when it finds nothing, so an
+# empty box marks a missing label.
 proc ::sautune::ota::pin_rects {ports} {
     set out [dict create]
     foreach n $ports {
         select top cell
+        box values 0 0 0 0
         findlabel $n
-        dict set out $n [box values]
+        lassign [box values] x0 y0 x1 y1
+        if {$x1 <= $x0 || $y1 <= $y0} {
+            error "mirror_ota: no port label $n in [cellname list self]"
+        }
+        dict set out $n [list $x0 $y0 $x1 $y1]
     }
     return $out
 }
