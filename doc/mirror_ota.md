@@ -165,13 +165,14 @@ The operating points of the mirror's benches on the schematic depend on
 how the devices are written, and which bench converges changed from one
 form to the next. The forms above were chosen because they kept the most
 of them. The outcomes of the forms that were tried on the hand checks
-(section 7) are given in the following table.
+(`tclsh tests/NAME.tcl`, 2026-12-25, each at the commit that held the
+form) are given in the following table.
 
-| devices, C_G | ota_hand | iq_hand | trim_step_hand | mirror_loop_hand |
-|---|---|---|---|---|
-| one device of `ng` fingers, `m=16` | fails, no loop operating point | not run | not run | not run |
-| m fingers, `m=16` | passes | fails, DC sweep stops at 3 of 13 points | fails | passes |
-| m fingers, 16 instances (as committed) | passes | passes | fails | fails, the bench probes C_G as one device |
+| devices, C_G | commit | ota_hand | iq_hand | trim_step_hand | mirror_loop_hand |
+|---|---|---|---|---|---|
+| one device of `ng` fingers, `m=16` | d293bd4 | fails, no loop operating point | not run | not run | not run |
+| m fingers, `m=16` | 125e292 | passes | fails, DC sweep stops at 3 of 13 points | fails | passes |
+| m fingers, 16 instances (as committed) | 329ff5a (H1) | passes | passes | fails | fails, the bench probes C_G as one device |
 
 trim_step_hand fails in every form that was tried: on the content of
 09d0e89 in a scratch copy, writing MP1 and MP2 alone as 4 fingers of
@@ -189,15 +190,15 @@ whose perimeter is four times that of the single plate.
 
 The runs behind the figures of this datasheet are listed in the following
 table. Each ran on 2026-12-25 in the worktree of this layout, on two cores
-(`taskset -c 0,1`), at commit 943e8fc.
+(`taskset -c 0,1`).
 
-| run | command | result |
-|---|---|---|
-| L1 | `signoff run signoff/mirror.toml --only drc,lvs,pex -v` | `SIGNOFF PARTIAL`, drc, lvs and pex passed on mirror_core and mirror_ota |
-| F1 | `signoff run signoff/mirror.toml --only drc,lvs -v` in a copy with `tests/faults/ota_output_open.patch` applied, after `make layout netlist` | lvs failed on mirror_ota only |
-| F2 | as F1, with `tests/faults/comp_cap_removed.patch` | drc and lvs passed (23 devices) |
-| H1 | `tclsh tests/NAME.tcl` for ota_hand, ota_gain_hand, iq_hand, trim_step_hand and mirror_loop_hand | the first three passed, the last two failed (section 6) |
-| S1 | `signoff sim signoff/mirror.toml loop --schematic --corner tt --at temp=27 --at iin=1e-9 --at gain=0.1 --samples 0` | phase margin 68.66 deg on the schematic |
+| run | command | commit | result |
+|---|---|---|---|
+| L1 | `signoff run signoff/mirror.toml --only drc,lvs,pex -v` | a2121a4 | `SIGNOFF PARTIAL`, drc, lvs and pex passed on mirror_core and mirror_ota |
+| F1 | `signoff run signoff/mirror.toml --only drc,lvs -v` in a copy with `tests/faults/ota_output_open.patch` applied, after `make layout netlist` | a2121a4 | lvs failed on mirror_ota only |
+| F2 | as F1, with `tests/faults/comp_cap_removed.patch` | a2121a4 | drc and lvs passed (23 devices) |
+| H1 | `bash tests/run.sh` | 329ff5a | 972 passed, 0 failed, 5 listed misses (trim_step_hand and mirror_loop_hand among them, section 6) |
+| S1 | `signoff sim signoff/mirror.toml loop --schematic --corner tt --at temp=27 --at iin=1e-9 --at gain=0.1 --samples 0` | 943e8fc | phase margin 68.66 deg on the schematic |
 
 The results of L1 for mirror_ota are given in the following table. signoff
 checks both cells of the configuration in one run of the kit's DRC deck and
@@ -205,9 +206,9 @@ extracts them side by side, so the check times cover both cells.
 
 | check | result | time |
 |---|---|---|
-| drc | no violation in the kit's KLayout deck | 10.5 s (both cells) |
-| lvs | 39 devices and 7 ports match | 2.0 s (both cells); Magic extraction of mirror_ota 1.6 s, netgen 0.1 s |
-| pex | 1670 fF and no resistors of wiring | 1.9 s (both cells) |
+| drc | no violation in the kit's KLayout deck | 15.3 s (both cells) |
+| lvs | 39 devices and 7 ports match | 2.2 s (both cells); Magic extraction of mirror_ota 1.5 s, netgen 0.1 s |
+| pex | 1670 fF and no resistors of wiring | 2.2 s (both cells) |
 
 `make layout` draws mirror_ota in Magic in 1.1 s, with no Magic DRC error.
 `signoff extract signoff/mirror.toml mirror_ota` writes the netlist that
