@@ -80,7 +80,8 @@ proc fault_run {root name patch} {
     # build as the Makefile does
     # Every laid-out cell of the mirror list needs its netlist, because
     # signoff's lvs fails a cell whose schematic is missing.
-    if {[catch {exec make -C $copy build/gds/.mirror build/netlist/mirror_core.spice build/netlist/trim_dac.spice >& [file join $copy make.log]}]} {
+    if {[catch {exec make -C $copy build/gds/.mirror build/netlist/mirror_core.spice \
+            build/netlist/mirror_ota.spice build/netlist/trim_dac.spice >& [file join $copy make.log]}]} {
         error "the build of the mirror list failed in $copy (make.log)"
     }
 
