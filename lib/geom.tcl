@@ -70,21 +70,12 @@ proc ::sautune::write_cell {name magdir gdsdir} {
     set here [pwd]
     set gds [file normalize [file join $gdsdir $name.gds]]
     cd $magdir
-<<<<<<< HEAD
     set below [cellname list children $name]
     while {[llength $below]} {
         set below [lassign $below child]
         writeall force $child
         lappend below {*}[cellname list children $child]
     }
-=======
-    # subcells first, each from its own edit
-    foreach child [cellname list children $name] {
-        load $child
-        magic::save $child
-    }
-    load $name
->>>>>>> r2a-ota
     magic::save $name
     cd $here
     select top cell
