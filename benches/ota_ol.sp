@@ -46,8 +46,12 @@ Vac   IN   INL dc 0 ac 1
 Xota  VDD VSS IN VC IBIAS G SO mirror_ota
 
 * ---- parameters for the control section -------------------------------------
-Vpiin  PIIN  0 dc {iin}
-Vpgain PGAIN 0 dc {gain}
+* The device probes need the schematic's instance names, which extraction
+* renumbers, so they run only with probe = 1 (the hand check's runs).
+.param probe=0
+Vpiin   PIIN   0 dc {iin}
+Vpgain  PGAIN  0 dc {gain}
+Vpprobe PPROBE 0 dc {probe}
 
 .nodeset v(G)=0.5 v(IN)=1.2 v(MIN)=1.2 v(MS)=0.7
 
@@ -72,6 +76,7 @@ let vg_high = 2.0
 * ---- inputs -----------------------------------------------------------------
 let iin = @vpiin[dc]
 let gain = @vpgain[dc]
+let probe = @vpprobe[dc]
 if iin <= 0 | gain <= 0
   echo "Error: ota_ol needs iin and gain above 0, got" $&iin "and" $&gain
   quit 1
@@ -111,19 +116,21 @@ destroy $last
 
 * small-signal values of the input, cascode and load devices, and the
 * drain junctions on G, whose conductance is not in gds
-let gm_p1 = @n.xota.xmp1.nsg13_hv_pmos[gm]
-let gm_p2 = @n.xota.xmp2.nsg13_hv_pmos[gm]
-let gds_p2 = @n.xota.xmp2.nsg13_hv_pmos[gds]
-let id_p2 = abs(@n.xota.xmp2.nsg13_hv_pmos[ids])
-let gm_p4 = @n.xota.xmp4.nsg13_hv_pmos[gm]
-let gmb_p4 = @n.xota.xmp4.nsg13_hv_pmos[gmb]
-let gds_p4 = @n.xota.xmp4.nsg13_hv_pmos[gds]
-let gm_n4 = @n.xota.xmn4.nsg13_hv_nmos[gm]
-let gmb_n4 = @n.xota.xmn4.nsg13_hv_nmos[gmb]
-let gds_n4 = @n.xota.xmn4.nsg13_hv_nmos[gds]
-let gds_n2 = @n.xota.xmn2.nsg13_hv_nmos[gds]
-let gjd_p4 = abs(@n.xota.xmp4.nsg13_hv_pmos[gjd])
-let gjd_n4 = abs(@n.xota.xmn4.nsg13_hv_nmos[gjd])
+if probe > 0
+  let gm_p1 = @n.xota.xmp1.nsg13_hv_pmos[gm]
+  let gm_p2 = @n.xota.xmp2.nsg13_hv_pmos[gm]
+  let gds_p2 = @n.xota.xmp2.nsg13_hv_pmos[gds]
+  let id_p2 = abs(@n.xota.xmp2.nsg13_hv_pmos[ids])
+  let gm_p4 = @n.xota.xmp4.nsg13_hv_pmos[gm]
+  let gmb_p4 = @n.xota.xmp4.nsg13_hv_pmos[gmb]
+  let gds_p4 = @n.xota.xmp4.nsg13_hv_pmos[gds]
+  let gm_n4 = @n.xota.xmn4.nsg13_hv_nmos[gm]
+  let gmb_n4 = @n.xota.xmn4.nsg13_hv_nmos[gmb]
+  let gds_n4 = @n.xota.xmn4.nsg13_hv_nmos[gds]
+  let gds_n2 = @n.xota.xmn2.nsg13_hv_nmos[gds]
+  let gjd_p4 = abs(@n.xota.xmp4.nsg13_hv_pmos[gjd])
+  let gjd_n4 = abs(@n.xota.xmn4.nsg13_hv_nmos[gjd])
+end
 
 * ---- false solutions --------------------------------------------------------
 if abs(imo_got/imo - 1) > tol_imo
@@ -160,8 +167,10 @@ let vos_mv = 1e3*vos
 set numdgt=6
 print iin gain imo vs k_keeper
 print imo_got vg vy2 va2 vts idd
-print gm_p1 gm_p2 gds_p2 id_p2 gm_p4 gmb_p4 gds_p4 gm_n4 gmb_n4 gds_n4 gds_n2
-print gjd_p4 gjd_n4
+if probe > 0
+  print gm_p1 gm_p2 gds_p2 id_p2 gm_p4 gmb_p4 gds_p4 gm_n4 gmb_n4 gds_n4 gds_n2
+  print gjd_p4 gjd_n4
+end
 print vos_mv a1_db fu_hz gma_cg
 .endc
 

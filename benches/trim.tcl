@@ -210,7 +210,7 @@ proc ::trimbench::point {k} {
     set text [send "[code_lines $k]op\nlet tb_vin = v(in)\nlet tb_vs = v(s)\nlet tb_io = -i(vout)\nlet tb_iin = exp(2.302585092994046*v(lg))\nprint tb_vin tb_vs tb_io tb_iin"]
     set bad [::trimsel::failures $text]
     if {[llength $bad]} { fail "code $k: [join [lrange $bad 0 2] {; }]" }
-    incr notes [regexp -all -line {^Note: Starting (dynamic gmin|true gmin|source) stepping} $text]
+    incr notes [regexp -all -line {^Note: (Starting (dynamic gmin|true gmin|source) stepping|Transient op started)} $text]
     set vin [value $text tb_vin]
     set vs  [value $text tb_vs]
     set io  [value $text tb_io]
@@ -245,8 +245,13 @@ proc ::trimbench::run {folder header netlist} {
     set sets [nodesets [file join $folder trim_op.txt]]
 
     # sweep and search in one ngspice, so that both see one sample
+    # A code that Newton does not solve from the node sets goes straight to
+    # ngspice's transient op. Gmin and source stepping are switched off,
+    # because at such codes they failed after about 30 s and left the
+    # transient op to fail too, while alone it converged in under 1 s.
     prepare $folder $header $netlist $sets
     start $folder
+    send "option gminsteps=0 srcsteps=0"
     set swept [clock milliseconds]
     set table [dict create]
     set rows {}

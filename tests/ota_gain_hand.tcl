@@ -20,7 +20,7 @@ source [file join $here hand_setup.tcl]
 file delete -force $out
 set t0 [clock milliseconds]
 set sum [sim signoff/mirror.toml ota_ol --corner tt --at temp=[join $temps ,] --at iin=$iin \
-             --at gain=$gain --samples 0 --schematic --out $out]
+             --at gain=$gain --at probe=1 --samples 0 --schematic --out $out]
 puts $sum
 puts [format "signoff sim: %.1f s" [expr {([clock milliseconds] - $t0)/1000.0}]]
 
