@@ -173,24 +173,7 @@ if hand_on > 0
   let op_mo_cgsol  = @n.xdut.x_ota.xmo.nsg13_hv_nmos[cgsol]
   let op_mo_cgdol  = @n.xdut.x_ota.xmo.nsg13_hv_nmos[cgdol]
   let op_mo_cjd    = @n.xdut.x_ota.xmo.nsg13_hv_nmos[cjd]
-  * C_G is 16 unit instances, XCG0 to XCG15
-  let op_cg        = 0
-  let op_cg        = op_cg + @c.xdut.x_ota.xcg0.c1[capacitance]
-  let op_cg        = op_cg + @c.xdut.x_ota.xcg1.c1[capacitance]
-  let op_cg        = op_cg + @c.xdut.x_ota.xcg2.c1[capacitance]
-  let op_cg        = op_cg + @c.xdut.x_ota.xcg3.c1[capacitance]
-  let op_cg        = op_cg + @c.xdut.x_ota.xcg4.c1[capacitance]
-  let op_cg        = op_cg + @c.xdut.x_ota.xcg5.c1[capacitance]
-  let op_cg        = op_cg + @c.xdut.x_ota.xcg6.c1[capacitance]
-  let op_cg        = op_cg + @c.xdut.x_ota.xcg7.c1[capacitance]
-  let op_cg        = op_cg + @c.xdut.x_ota.xcg8.c1[capacitance]
-  let op_cg        = op_cg + @c.xdut.x_ota.xcg9.c1[capacitance]
-  let op_cg        = op_cg + @c.xdut.x_ota.xcg10.c1[capacitance]
-  let op_cg        = op_cg + @c.xdut.x_ota.xcg11.c1[capacitance]
-  let op_cg        = op_cg + @c.xdut.x_ota.xcg12.c1[capacitance]
-  let op_cg        = op_cg + @c.xdut.x_ota.xcg13.c1[capacitance]
-  let op_cg        = op_cg + @c.xdut.x_ota.xcg14.c1[capacitance]
-  let op_cg        = op_cg + @c.xdut.x_ota.xcg15.c1[capacitance]
+  let op_cg        = @c.xdut.x_ota.xcg.c1[capacitance]
   * clamp
   let op_mcl_cgs   = @n.xdut.xmcl.nsg13_hv_pmos[cgs]
   let op_mcl_cgsol = @n.xdut.xmcl.nsg13_hv_pmos[cgsol]

@@ -400,177 +400,12 @@ C {devices/lab_pin.sym} 1580 1420 0 1 {name=lMDN4b lab=VSS}
 T {compensation} -40 1040 0 0 0.3 0.3 {}
 N 0 1130 0 1100 {lab=G}
 N 0 1190 0 1220 {lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 0 1160 0 0 {name=CG0
+C {sg13g2_pr/cap_cmim.sym} 0 1160 0 0 {name=CG
 model=cap_cmim
 w=20.4u
 l=20.4u
-m=1
+m=16
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 0 1100 0 1 {name=lCG0t lab=G}
-C {devices/lab_pin.sym} 0 1220 0 1 {name=lCG0u lab=VSS}
-N 80 1130 80 1100 {lab=G}
-N 80 1190 80 1220 {lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 80 1160 0 0 {name=CG1
-model=cap_cmim
-w=20.4u
-l=20.4u
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 80 1100 0 1 {name=lCG1t lab=G}
-C {devices/lab_pin.sym} 80 1220 0 1 {name=lCG1u lab=VSS}
-N 160 1130 160 1100 {lab=G}
-N 160 1190 160 1220 {lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 160 1160 0 0 {name=CG2
-model=cap_cmim
-w=20.4u
-l=20.4u
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 160 1100 0 1 {name=lCG2t lab=G}
-C {devices/lab_pin.sym} 160 1220 0 1 {name=lCG2u lab=VSS}
-N 240 1130 240 1100 {lab=G}
-N 240 1190 240 1220 {lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 240 1160 0 0 {name=CG3
-model=cap_cmim
-w=20.4u
-l=20.4u
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 240 1100 0 1 {name=lCG3t lab=G}
-C {devices/lab_pin.sym} 240 1220 0 1 {name=lCG3u lab=VSS}
-N 320 1130 320 1100 {lab=G}
-N 320 1190 320 1220 {lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 320 1160 0 0 {name=CG4
-model=cap_cmim
-w=20.4u
-l=20.4u
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 1100 0 1 {name=lCG4t lab=G}
-C {devices/lab_pin.sym} 320 1220 0 1 {name=lCG4u lab=VSS}
-N 400 1130 400 1100 {lab=G}
-N 400 1190 400 1220 {lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 400 1160 0 0 {name=CG5
-model=cap_cmim
-w=20.4u
-l=20.4u
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 400 1100 0 1 {name=lCG5t lab=G}
-C {devices/lab_pin.sym} 400 1220 0 1 {name=lCG5u lab=VSS}
-N 480 1130 480 1100 {lab=G}
-N 480 1190 480 1220 {lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 480 1160 0 0 {name=CG6
-model=cap_cmim
-w=20.4u
-l=20.4u
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 480 1100 0 1 {name=lCG6t lab=G}
-C {devices/lab_pin.sym} 480 1220 0 1 {name=lCG6u lab=VSS}
-N 560 1130 560 1100 {lab=G}
-N 560 1190 560 1220 {lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 560 1160 0 0 {name=CG7
-model=cap_cmim
-w=20.4u
-l=20.4u
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 560 1100 0 1 {name=lCG7t lab=G}
-C {devices/lab_pin.sym} 560 1220 0 1 {name=lCG7u lab=VSS}
-N 640 1130 640 1100 {lab=G}
-N 640 1190 640 1220 {lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 640 1160 0 0 {name=CG8
-model=cap_cmim
-w=20.4u
-l=20.4u
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 640 1100 0 1 {name=lCG8t lab=G}
-C {devices/lab_pin.sym} 640 1220 0 1 {name=lCG8u lab=VSS}
-N 720 1130 720 1100 {lab=G}
-N 720 1190 720 1220 {lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 720 1160 0 0 {name=CG9
-model=cap_cmim
-w=20.4u
-l=20.4u
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 720 1100 0 1 {name=lCG9t lab=G}
-C {devices/lab_pin.sym} 720 1220 0 1 {name=lCG9u lab=VSS}
-N 800 1130 800 1100 {lab=G}
-N 800 1190 800 1220 {lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 800 1160 0 0 {name=CG10
-model=cap_cmim
-w=20.4u
-l=20.4u
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 800 1100 0 1 {name=lCG10t lab=G}
-C {devices/lab_pin.sym} 800 1220 0 1 {name=lCG10u lab=VSS}
-N 880 1130 880 1100 {lab=G}
-N 880 1190 880 1220 {lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 880 1160 0 0 {name=CG11
-model=cap_cmim
-w=20.4u
-l=20.4u
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 880 1100 0 1 {name=lCG11t lab=G}
-C {devices/lab_pin.sym} 880 1220 0 1 {name=lCG11u lab=VSS}
-N 960 1130 960 1100 {lab=G}
-N 960 1190 960 1220 {lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 960 1160 0 0 {name=CG12
-model=cap_cmim
-w=20.4u
-l=20.4u
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 960 1100 0 1 {name=lCG12t lab=G}
-C {devices/lab_pin.sym} 960 1220 0 1 {name=lCG12u lab=VSS}
-N 1040 1130 1040 1100 {lab=G}
-N 1040 1190 1040 1220 {lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1040 1160 0 0 {name=CG13
-model=cap_cmim
-w=20.4u
-l=20.4u
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1040 1100 0 1 {name=lCG13t lab=G}
-C {devices/lab_pin.sym} 1040 1220 0 1 {name=lCG13u lab=VSS}
-N 1120 1130 1120 1100 {lab=G}
-N 1120 1190 1120 1220 {lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1120 1160 0 0 {name=CG14
-model=cap_cmim
-w=20.4u
-l=20.4u
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1120 1100 0 1 {name=lCG14t lab=G}
-C {devices/lab_pin.sym} 1120 1220 0 1 {name=lCG14u lab=VSS}
-N 1200 1130 1200 1100 {lab=G}
-N 1200 1190 1200 1220 {lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1200 1160 0 0 {name=CG15
-model=cap_cmim
-w=20.4u
-l=20.4u
-m=1
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1200 1100 0 1 {name=lCG15t lab=G}
-C {devices/lab_pin.sym} 1200 1220 0 1 {name=lCG15u lab=VSS}
+C {devices/lab_pin.sym} 0 1100 0 1 {name=lCGt lab=G}
+C {devices/lab_pin.sym} 0 1220 0 1 {name=lCGu lab=VSS}

@@ -33,7 +33,7 @@ node G stays inside the cell. The ladder's T32 is VG2C, its taps L0 to L63
 (with VG2C as tap 32) go to the selector's TAP0 to TAP63, and its current
 I_L enters at L64 and leaves at L0.
 
-IBIAS enters only the OTA's diode MB0 (sg13_hv_nmos 2/4 um, m = 20). The
+IBIAS enters only the OTA's diode MB0 (sg13_hv_nmos 1/4 um, m = 40). The
 ladder current is made by two copies of the same device, so that each is
 1:1 with IBIAS. The devices outside the sub-circuits are listed in the
 following table.
@@ -41,9 +41,9 @@ following table.
 | device | type | W/L (um), m | drain, gate, source, bulk | role |
 |--------|------|-------------|---------------------------|------|
 | MCL    | p    | 1/1, 1      | G, VC, IN, VDD            | input clamp into G |
-| MLN    | n    | 2/4, 20     | NN, IBIAS, VSS, VSS       | ladder sink, copy of MB0 |
+| MLN    | n    | 1/4, 40     | NN, IBIAS, VSS, VSS       | ladder sink, copy of MB0 |
 | MLNC   | n    | 10/2, 1     | L0, VG2C, NN, VSS         | cascode of MLN |
-| MLM    | n    | 2/4, 20     | NM, IBIAS, VSS, VSS       | feed of the p diode, copy of MB0 |
+| MLM    | n    | 1/4, 40     | NM, IBIAS, VSS, VSS       | feed of the p diode, copy of MB0 |
 | MLMC   | n    | 10/2, 1     | PC, VG2C, NM, VSS         | cascode of MLM |
 | MLD    | p    | 2/10, 20    | PL, PL, VDD, VDD          | p diode |
 | MLDC   | p    | 10/2, 1     | PC, PC, PL, VDD           | p cascode bias, diode |

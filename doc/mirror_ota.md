@@ -120,8 +120,7 @@ The primitives draw units of two fingers, and the kit's MIM rule limits a
 plate to 5625 um2, so `xschem/mirror_ota.sch` was changed to describe the
 devices as drawn. Each device keeps its total W and L. A split device is
 written as m fingers of the drawn finger width (`w` the finger, `ng=1`,
-`m` the count), and C_G as 16 instances of one unit (`name=CG[15:0]`,
-which xschem writes as XCG[15] to XCG[0]). The changes are listed in the
+`m` the count), and C_G as one instance of 16 units (`w=20.4u l=20.4u m=16`). The changes are listed in the
 following table.
 
 | device | before (W/L, ng, m) | after (finger W/L, m) | total W/L (um) |
@@ -138,7 +137,7 @@ following table.
 | MN3, MN4 | 10/2, 1, 1 | 5/2, 2 | 10/2 |
 | MN1, MN2 | 10/10, 1, 1 | 2.5/10, 4 | 10/10 |
 | MO | 4/4, 1, 1 | 2/4, 2 | 4/4 |
-| CG | 81.6 x 81.6, m 1 | 20.4 x 20.4, 16 instances CG[15:0] | 6658.6 um2 |
+| CG | 81.6 x 81.6, m 1 | 20.4 x 20.4, m 16 | 6658.6 um2 |
 
 MB1 is a single 2/4 um finger in the study, which a unit of two fingers
 cannot draw, so MB0 and MB1 both use fingers of 1/4 um. A 1 um finger
@@ -174,10 +173,18 @@ form) are given in the following table.
 | m fingers, `m=16` | 125e292 | passes | fails, DC sweep stops at 3 of 13 points | fails | passes |
 | m fingers, 16 instances (as committed) | 329ff5a (H1) | passes | passes | fails | fails, the bench probes C_G as one device |
 
-trim_step_hand fails in every form that was tried: on the content of
+trim_step_hand failed in every form that was tried: on the content of
 09d0e89 in a scratch copy, writing MP1 and MP2 alone as 4 fingers of
 5/5 um was enough to make the trim bench lose its operating point at code
-10. Both failures are listed as misses in `tests/misses.txt`.
+10. In the whole run at 52b3858, with C_G as 16 instances CG0 to CG15,
+the benches lin, tune, clamp, iq and trim lost their operating points at
+1 to 3 points each. Each cap_cmim holds a 55 mOhm series resistor, so
+every instance adds a node, and with one instance of m = 16 fewer points
+failed. The benches now put a 1e14 Ohm shunt on every node (*mirror*,
+section 10.2), and the trim bench takes a code that Newton misses
+straight to ngspice's transient operating point. mirror_loop_hand runs
+again, and its loop gain T0 misses its hand value by 11.6 %, which is a
+listed miss (section 9).
 
 The study's hand figures still hold (run H1). The first-stage gain A1 of
 the study's hand run at tt 27 C moved from 90.26 dB (`tclsh
