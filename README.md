@@ -37,8 +37,11 @@ signoff compares the project's copy of the lock with it.
   (`xschem/trim_dac.sch`, ports `VDD VSS VG2 VG2C L0 L31 L33 L63 L64
   T0..T5`), laid out by `blocks/trim_dac.tcl`: the 64-unit rppd ladder
   over six rows of two-finger switch units, one row a level of the tree,
-  drawn by the switch-row primitive (`lib/switch_row.tcl`). Datasheet
-  `doc/trim_dac_layout.md`.
+  drawn by the switch-row primitive (`lib/switch_row.tcl`). Its bench
+  `dac` (`benches/dac.sp`) reads the taps at codes 0, 31, 32, 33 and 63
+  with 1 uA in the ladder, for the rows of the step, its INL and the
+  selector's leakage. Datasheets `doc/trim_dac.md` (cell and bench) and
+  `doc/trim_dac_layout.md` (layout).
 - `mirror`: the whole trimmable mirror in xschem (`xschem/mirror.sch`,
   ports `VDD VSS IN OUT VC VG2C IBIAS SO S T0..T5`): mirror_core, the OTA,
   the input clamp, the ladder's copies of IBIAS, the ladder and the tap
@@ -82,8 +85,8 @@ signoff compares the project's copy of the lock with it.
   kit's models, 9 corner and temperature points). `make sizing-report`
   writes the datasheet `doc/sizing.md` from it; a test checks that the
   committed one is current.
-- Planned (see `signoff/pending`): the layouts of `mirror_ota` and the
-  whole mirror; a tunable OTA, a gm-C low-pass and the hand-over views.
+- Planned (see `signoff/pending`): the layout of the whole mirror; a
+  tunable OTA, a gm-C low-pass and the hand-over views.
 
 ## Sign-off
 

@@ -767,6 +767,23 @@ run of section 10.3 no point needed gmin stepping (fallbacks = 0 in all
 gain is the same whichever order the codes are visited in, and the search
 and the sweep agree exactly where they simulate the same code.
 
+Once mirror_ota was written as drawn (*mirror_ota layout*, section 6),
+the code-32 node sets no longer carried every code: at tt 27 C, ss 27 C
+and ss 85 C two codes each failed through Newton, gmin stepping, source
+stepping and ngspice's transient operating point, which ran after them
+(`signoff sim signoff/mirror.toml trim --schematic --samples 0` at
+2365719 on 2026-12-25). At code 10 of tt 27 C the transient operating
+point alone, with gmin and source stepping switched off, converged in
+0.87 s, where the whole sequence failed after 31 s. The sweep therefore
+runs with `option gminsteps=0 srcsteps=0`, so that a code that Newton
+misses goes straight to the transient operating point. Its result is
+still checked as every point is, and each such code counts in
+`fallbacks`. The same run then gave every point, with the same figures
+to five digits as a scratch run that had retried such codes at reltol
+1e-4. The fixture also puts a 1e14 Ohm
+shunt on every node (`benches/mirror_fixture.inc`), which other benches
+of the mirror needed.
+
 The seconds of one run are listed in the following table (the standalone
 runs of `tclsh benches/trim.tcl` on one core at c0b063d for tt, 27 C, and
 three runs side by side for ss, -40 C).

@@ -106,10 +106,9 @@ operating point fails or when L63 is read under a wrong name.
 ## 3. Rows and figures on the schematic
 
 The rows of trim_dac in `signoff/mirror.toml` are listed in the following
-table. trim_dac has no layout yet, so each row runs on the schematic as
-the item ROW/schematic. The rows are stretch rows until the layout
-exists and binding from then on, because a row of a cell without a
-layout fails and the locked pending list takes no new rows.
+table. They are binding and run on the extracted netlist (section 5).
+This section gives the figures of the schematic, run before the layout
+existed.
 
 | row | figure | limit | points |
 |---|---|---|---|
@@ -153,18 +152,12 @@ points lie more than four decades under the limit. The path resistance
 equals the figure of *Trim ladder and tap selector schematics*, section 5
 (14324 Ohm at tt, 27 C and 16400 Ohm at ff, 85 C).
 
-Run D2 was `signoff run signoff/mirror.toml --only spec -j 2` on commit
-5188210, and run D3 was `signoff run signoff/mirror.toml -j 2` on commit
-c126b86 after `make layout netlist`, both on 2026-12-25 with the rows
-then on the pending list. In both, each item ROW/schematic of trim_dac
-passed with the figures of run D1. D3 took 2862 s on 2 cores (spec
-2581 s, faults 281 s). Its spec check was open, and drc, lvs, pex and
-faults passed. Its lock check failed, because the three pending lines
-of the rows were not on the locked list. The rows were then made stretch
-rows and the lines removed (commit cd0f075), after which
-`signoff run signoff/mirror.toml --only lock` passed and `signoff sim
-signoff/mirror.toml dac --schematic -j 2` gave the figures of run D1
-again. A whole run on cd0f075 was not made.
+Run D3 was `signoff run signoff/mirror.toml -j 2` on commit c126b86 after
+`make layout netlist`, on 2026-12-25, with the rows on the pending list.
+Each item ROW/schematic of trim_dac passed with the figures of run D1.
+Its lock check failed, because the locked pending list takes no new rows,
+so the rows never stood on the pending list on main. They became binding
+once the layout landed.
 
 One ngspice run (six operating points) takes 0.8 to 1.0 s, and each
 corner's three points took 1.8 to 2.0 s of wall time on 2 cores in run
@@ -201,10 +194,35 @@ fail as well.
 netlist`, ended with 997 passed, 0 failed and the 3 listed misses in
 300 s, the three files above among the passed.
 
-## 5. Layout
+## 5. Layout and figures after extraction
 
-The layout and the figures after extraction are given when the layout
-lands.
+The layout is described in *Trim DAC layout*: the ladder primitive on
+top and one row of switch units for each level of the tree below it,
+100.07 x 29.495 um (trim_dac.area_um2 = 2951.6 um2), with 323.9 fF of
+extracted wiring capacitance. Run E1 was `taskset -c 6,7 signoff sim
+signoff/mirror.toml dac` on the extracted netlist at 6ee4f4e, on
+2026-12-25. It gave the figures in the following table, against the
+schematic's of run D1.
+
+| corner | temp (C) | step (mV) | INL (LSB) | V(VG2) - V(tap), worst (nV) | step, schematic (mV) |
+|---|---|---|---|---|---|
+| tt | -40 | 0.40143 | 4.3e-7 | 0.0042 | 0.40143 |
+| tt | 27 | 0.40014 | 4.8e-7 | 0.058 | 0.40014 |
+| tt | 85 | 0.39998 | 7.9e-6 | 0.55 | 0.39998 |
+| ss | -40 | 0.43412 | 4.9e-7 | 0.0044 | 0.43412 |
+| ss | 27 | 0.43315 | 4.4e-7 | 0.063 | 0.43315 |
+| ss | 85 | 0.43337 | 8.2e-6 | 0.62 | 0.43337 |
+| ff | -40 | 0.36873 | 3.7e-7 | 0.0040 | 0.36873 |
+| ff | 27 | 0.36713 | 5.6e-7 | 0.054 | 0.36713 |
+| ff | 85 | 0.36660 | 7.8e-6 | 0.50 | 0.36660 |
+
+The step equals the schematic's to five digits at every point, because
+the extraction adds capacitance only and the rppd bodies are those of
+the schematic. The selector's error is about a third lower than on the
+schematic (0.50 against 0.74 nV at ff, 85 C), because a node's two
+switches share one drain diffusion in the layout, which leaks less than
+the two drains of the schematic's separate devices. All three rows are
+met, dac_leak by more than four decades.
 
 ## 6. Not checked here
 
@@ -215,5 +233,6 @@ lands.
   0.25 V either way.
 - Mismatch was not run. The ladder's INL under mismatch is held by the
   ladder primitive's row ladder_inl_mismatch.
-- No whole `signoff run` was made after the rows became stretch rows
-  (section 3).
+- The figures of the whole run that signed the rows off are in the
+  closing figures of *CI budget* and the sign-off table; the table above
+  is run E1.
