@@ -8,13 +8,6 @@
 * reltol 1e-6 Newton stalls at some points and the op fallback fails.
 .options reltol=1e-5 abstol=1e-15 vntol=1e-8 gmin=1e-15
 
-* A 1e14 Ohm shunt on every node lets the operating points converge that
-* Newton, gmin and source stepping and the transient op all missed at some
-* points once mirror_ota was written as drawn. It draws 12 fA at 1.2 V,
-* 1.2e-5 of the smallest Iin, and adds 1e-14 S at G against the first
-* stage's 1e-12 S. The kit's PSP models ignore gmin, so gmin cannot do it.
-.options rshunt=1e14
-
 * ---- supplies and references ------------------------------------------------
 * Ib is fed from VDD, so I(Vdd) holds the bias current taken in.
 Vdd   VDD  0   dc {vdd}

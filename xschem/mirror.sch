@@ -7,7 +7,7 @@ E {}
 T {mirror: trimmable source-driven active-input current mirror} -600 -1100 0 0 0.4 0.4 {}
 T {mirror_core with mirror_ota between IN and S (SO and S joined outside), input clamp MCL at IN,
 64-unit rppd trim ladder with T32 on VG2C and its current a 1:1 copy of IBIAS, 6-bit tap selector to M2's gate.
-The OTA's own diode MB0 (40/4 um in 40 fingers) takes IBIAS in. MLN sinks the ladder current from L0 and MLM feeds
+The OTA's own diode MB0 (2/4 um, m=20) takes IBIAS in. MLN sinks the ladder current from L0 and MLM feeds
 the p diode MLD, and MLP sources it into L64.
 The cascodes (n gates on VG2C, p self-biased) hold each copy's drain near its diode's.
 Netlist: xschem/netlist.sh mirror build/netlist} -600 -1060 0 0 0.25 0.25 {layer=8}
@@ -59,9 +59,9 @@ C {devices/lab_pin.sym} 380 -900 0 1 {name=lMCLb lab=VDD}
 T {ladder current from IBIAS} 300 -780 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 360 -600 0 0 {name=MLN
 l=4u
-w=1u
+w=2u
 ng=1
-m=40
+m=20
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -83,9 +83,9 @@ C {devices/lab_pin.sym} 380 -670 0 1 {name=lMLNCu lab=NN}
 C {devices/lab_pin.sym} 380 -700 0 1 {name=lMLNCb lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 560 -600 0 0 {name=MLM
 l=4u
-w=1u
+w=2u
 ng=1
-m=40
+m=20
 model=sg13_hv_nmos
 spiceprefix=X
 }

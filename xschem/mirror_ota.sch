@@ -29,9 +29,9 @@ N -20 -400 -60 -400 {lab=IBIAS}
 N 20 -400 80 -400 {lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -400 0 0 {name=MB0
 l=4u
-w=1u
+w=2u
 ng=1
-m=40
+m=20
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -45,9 +45,9 @@ N 280 -400 240 -400 {lab=IBIAS}
 N 320 -400 380 -400 {lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 -400 0 0 {name=MB1
 l=4u
-w=1u
+w=2u
 ng=1
-m=2
+m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -61,9 +61,9 @@ N 580 -400 540 -400 {lab=PB}
 N 620 -400 680 -400 {lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -400 0 0 {name=MB2
 l=10u
-w=1u
+w=2u
 ng=1
-m=50
+m=25
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -78,9 +78,9 @@ N -20 -140 -60 -140 {lab=PB}
 N 20 -140 80 -140 {lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -140 0 0 {name=MT
 l=10u
-w=1u
+w=2u
 ng=1
-m=4
+m=2
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -94,9 +94,9 @@ N 280 -140 240 -140 {lab=PB}
 N 320 -140 380 -140 {lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -140 0 0 {name=MB3
 l=10u
-w=1u
+w=2u
 ng=1
-m=2
+m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -110,9 +110,9 @@ N 580 -140 540 -140 {lab=VBN}
 N 620 -140 680 -140 {lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 -140 0 0 {name=MB4
 l=20u
-w=1u
+w=2u
 ng=1
-m=2
+m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -126,9 +126,9 @@ N 880 -140 840 -140 {lab=VBN}
 N 920 -140 980 -140 {lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 -140 0 0 {name=MB5
 l=20u
-w=1u
+w=2u
 ng=1
-m=2
+m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -142,9 +142,9 @@ N 1180 -140 1140 -140 {lab=VBP}
 N 1220 -140 1280 -140 {lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -140 0 0 {name=MB6
 l=20u
-w=0.5u
+w=1u
 ng=1
-m=2
+m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -159,9 +159,9 @@ N -20 120 -60 120 {lab=IN}
 N 20 120 80 120 {lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 120 0 0 {name=MP1
 l=5u
-w=5u
-ng=1
-m=4
+w=20u
+ng=2
+m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -175,9 +175,9 @@ N 280 120 240 120 {lab=VC}
 N 320 120 380 120 {lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 120 0 0 {name=MP2
 l=5u
-w=5u
-ng=1
-m=4
+w=20u
+ng=2
+m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -192,9 +192,9 @@ N -20 380 -60 380 {lab=VBP}
 N 20 380 80 380 {lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 380 0 0 {name=MP3
 l=2u
-w=5u
+w=10u
 ng=1
-m=2
+m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -208,9 +208,9 @@ N 280 380 240 380 {lab=VBP}
 N 320 380 380 380 {lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 380 0 0 {name=MP4
 l=2u
-w=5u
+w=10u
 ng=1
-m=2
+m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -224,9 +224,9 @@ N 580 380 540 380 {lab=VBN}
 N 620 380 680 380 {lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 380 0 0 {name=MN3
 l=2u
-w=5u
+w=10u
 ng=1
-m=2
+m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -240,9 +240,9 @@ N 880 380 840 380 {lab=VBN}
 N 920 380 980 380 {lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 380 0 0 {name=MN4
 l=2u
-w=5u
+w=10u
 ng=1
-m=2
+m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -257,9 +257,9 @@ N -20 640 -60 640 {lab=X1}
 N 20 640 80 640 {lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 640 0 0 {name=MN1
 l=10u
-w=2.5u
+w=10u
 ng=1
-m=4
+m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -273,9 +273,9 @@ N 280 640 240 640 {lab=X1}
 N 320 640 380 640 {lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 640 0 0 {name=MN2
 l=10u
-w=2.5u
+w=10u
 ng=1
-m=4
+m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -290,9 +290,9 @@ N -20 900 -60 900 {lab=G}
 N 20 900 80 900 {lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 900 0 0 {name=MO
 l=4u
-w=2u
+w=4u
 ng=1
-m=2
+m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -402,9 +402,9 @@ N 0 1130 0 1100 {lab=G}
 N 0 1190 0 1220 {lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 0 1160 0 0 {name=CG
 model=cap_cmim
-w=20.4u
-l=20.4u
-m=16
+w=81.6u
+l=81.6u
+m=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 0 1100 0 1 {name=lCGt lab=G}
