@@ -41,3 +41,11 @@ Xdut  VDD VSS IN OUT VC VG2C IBIAS S S VSS VSS VSS VSS VSS VDD mirror
 
 * near the working point, away from the false one at IN low
 .nodeset v(IN)=1.2 v(S)=0.7
+
+* A first guess for the first stage's nodes, from the operating point at
+* ss, -40 C. Without it the operating point at ss, -40 C was lost in
+* every bench once the schematic held the layout's dummies, and removing
+* any one group of them brought it back.
+.nodeset v(Xdut.G)=0.6 v(Xdut.x_ota.TS)=2.2 v(Xdut.x_ota.PB)=2.55 v(Xdut.x_ota.VBN)=0.6
+.nodeset v(Xdut.x_ota.VBP)=1.0 v(Xdut.x_ota.X1)=0.5 v(Xdut.x_ota.A1)=2.1 v(Xdut.x_ota.A2)=2.1
+.nodeset v(Xdut.x_ota.Y1)=0.08 v(Xdut.x_ota.Y2)=0.08 v(IBIAS)=0.65

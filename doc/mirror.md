@@ -33,7 +33,7 @@ node G stays inside the cell. The ladder's T32 is VG2C, its taps L0 to L63
 (with VG2C as tap 32) go to the selector's TAP0 to TAP63, and its current
 I_L enters at L64 and leaves at L0.
 
-IBIAS enters only the OTA's diode MB0 (sg13_hv_nmos 1/4 um, m = 40). The
+IBIAS enters only the OTA's diode MB0 (sg13_hv_nmos 2/4 um, m = 20). The
 ladder current is made by two copies of the same device, so that each is
 1:1 with IBIAS. The devices outside the sub-circuits are listed in the
 following table.
@@ -41,9 +41,9 @@ following table.
 | device | type | W/L (um), m | drain, gate, source, bulk | role |
 |--------|------|-------------|---------------------------|------|
 | MCL    | p    | 1/1, 1      | G, VC, IN, VDD            | input clamp into G |
-| MLN    | n    | 1/4, 40     | NN, IBIAS, VSS, VSS       | ladder sink, copy of MB0 |
+| MLN    | n    | 2/4, 20     | NN, IBIAS, VSS, VSS       | ladder sink, copy of MB0 |
 | MLNC   | n    | 10/2, 1     | L0, VG2C, NN, VSS         | cascode of MLN |
-| MLM    | n    | 1/4, 40     | NM, IBIAS, VSS, VSS       | feed of the p diode, copy of MB0 |
+| MLM    | n    | 2/4, 20     | NM, IBIAS, VSS, VSS       | feed of the p diode, copy of MB0 |
 | MLMC   | n    | 10/2, 1     | PC, VG2C, NM, VSS         | cascode of MLM |
 | MLD    | p    | 2/10, 20    | PL, PL, VDD, VDD          | p diode |
 | MLDC   | p    | 10/2, 1     | PC, PC, PL, VDD           | p cascode bias, diode |
@@ -767,22 +767,21 @@ run of section 10.3 no point needed gmin stepping (fallbacks = 0 in all
 gain is the same whichever order the codes are visited in, and the search
 and the sweep agree exactly where they simulate the same code.
 
-Once mirror_ota was written as drawn (*mirror_ota layout*, section 6),
-the code-32 node sets no longer carried every code: at tt 27 C, ss 27 C
-and ss 85 C two codes each failed through Newton, gmin stepping, source
-stepping and ngspice's transient operating point, which ran after them
-(`signoff sim signoff/mirror.toml trim --schematic --samples 0` at
-2365719 on 2026-12-25). At code 10 of tt 27 C the transient operating
-point alone, with gmin and source stepping switched off, converged in
-0.87 s, where the whole sequence failed after 31 s. The sweep therefore
-runs with `option gminsteps=0 srcsteps=0`, so that a code that Newton
-misses goes straight to the transient operating point. Its result is
-still checked as every point is, and each such code counts in
-`fallbacks`. The same run then gave every point, with the same figures
-to five digits as a scratch run that had retried such codes at reltol
-1e-4. The fixture also puts a 1e14 Ohm
-shunt on every node (`benches/mirror_fixture.inc`), which other benches
-of the mirror needed.
+When mirror_ota was written with its devices split as drawn (*mirror_ota
+layout*, section 6), the code-32 node sets no longer carried every code:
+at tt 27 C, ss 27 C and ss 85 C two codes each failed through Newton,
+gmin stepping, source stepping and ngspice's transient operating point,
+which ran after them (`signoff sim signoff/mirror.toml trim --schematic
+--samples 0` at 2365719 on 2026-12-25). At code 10 of tt 27 C the
+transient operating point alone, with gmin and source stepping switched
+off, converged in 0.87 s, where the whole sequence failed after 31 s. The
+sweep therefore runs with `option gminsteps=0 srcsteps=0`, so that a code
+that Newton misses goes straight to the transient operating point. Its
+result is still checked as every point is, and each such code counts in
+`fallbacks`. The same run then gave every point, with the same figures to
+five digits as a scratch run that had retried such codes at reltol 1e-4.
+The schematic went back to the study's device forms, under which Newton
+solves every code as before.
 
 The seconds of one run are listed in the following table (the standalone
 runs of `tclsh benches/trim.tcl` on one core at c0b063d for tt, 27 C, and

@@ -114,16 +114,16 @@ tracks of G in the channel add about 10 fF. IN's capacitance is that of
 the input pair's own gate tracks inside `in`, where the tracks of IN and VC
 run side by side over the NWell.
 
-## 6. Schematic changes
+## 6. Schematic and layout
 
 The primitives draw units of two fingers, and the kit's MIM rule limits a
-plate to 5625 um2, so `xschem/mirror_ota.sch` was changed to describe the
-devices as drawn. Each device keeps its total W and L. A split device is
-written as m fingers of the drawn finger width (`w` the finger, `ng=1`,
-`m` the count), and C_G as one instance of 16 units (`w=20.4u l=20.4u m=16`). The changes are listed in the
-following table.
+plate to 5625 um2, so the layout splits every device into fingers and C_G
+into 16 units. The schematic `xschem/mirror_ota.sch` keeps the devices of
+the design study, one instance each, and signoff's LVS matches them
+because it merges parallel devices before it compares total W and L. The
+forms of the two views are listed in the following table.
 
-| device | before (W/L, ng, m) | after (finger W/L, m) | total W/L (um) |
+| device | schematic (W/L, ng, m) | layout (finger W/L, fingers) | total W/L (um) |
 |---|---|---|---|
 | MB0 | 2/4, 1, 20 | 1/4, 40 | 40/4 |
 | MB1 | 2/4, 1, 1 | 1/4, 2 | 2/4 |
@@ -137,21 +137,24 @@ following table.
 | MN3, MN4 | 10/2, 1, 1 | 5/2, 2 | 10/2 |
 | MN1, MN2 | 10/10, 1, 1 | 2.5/10, 4 | 10/10 |
 | MO | 4/4, 1, 1 | 2/4, 2 | 4/4 |
-| CG | 81.6 x 81.6, m 1 | 20.4 x 20.4, m 16 | 6658.6 um2 |
+| CG | 81.6 x 81.6, m 1 | 20.4 x 20.4, 16 units | 6658.6 um2 |
 
 MB1 is a single 2/4 um finger in the study, which a unit of two fingers
-cannot draw, so MB0 and MB1 both use fingers of 1/4 um. A 1 um finger
-carries 5.6 % less current than a 2 um finger at MB0's gate voltage at tt
-27 C *(scratch, not a project run: an ngspice operating point of the two
-forms at 1 uA into MB0)*, so the ratio of MB1 to MB0 holds only if both
-use the same finger. The mirror's ladder copies MLN and MLM in
-`xschem/mirror.sch`, which must equal MB0, were changed alike to 40
-fingers of 1/4 um.
+cannot draw, so MB0 and MB1 are both drawn with fingers of 1/4 um, which
+keeps their ratio. A 1 um finger carries 5.6 % less current than a 2 um
+finger at MB0's gate voltage at tt 27 C *(scratch, not a project run: an
+ngspice operating point of the two forms at 1 uA into MB0)*. The rows of
+mirror_ota read the extracted netlist, which holds the drawn fingers. The
+rows of the whole mirror read the schematic, so they see 2 um fingers in
+MB0 and in its ladder copies MLN and MLM until the whole mirror is laid
+out. The 16 units of C_G hold 10.040 pF against 10.001 pF for the single
+plate (an ngspice AC run of the two forms at 1 MHz), because their
+perimeter is four times as long.
 
-Six dummy devices were added. signoff's LVS dropped the dummies whose
-terminals are all on one net, and counted the others as devices, so the
-dummies that share a signal source are written out, each with its gate on
-its bulk, as listed in the following table.
+Six dummy devices were added to the schematic. signoff's LVS drops the
+dummies whose terminals are all on one net and counts the others as
+devices, so the dummies that share a signal source are written out, each
+with its gate on its bulk, as listed in the following table.
 
 | device | type | fingers | drain = source, gate, bulk |
 |---|---|---|---|
@@ -160,38 +163,27 @@ its bulk, as listed in the following table.
 | MDP3, MDP4 | p | 4 of 5/2 each | A1 and A2, VDD, VDD |
 | MDN3, MDN4 | n | 4 of 5/2 each | Y1 and Y2, VSS, VSS |
 
-The operating points of the mirror's benches on the schematic depend on
-how the devices are written, and which bench converges changed from one
-form to the next. The forms above were chosen because they kept the most
-of them. The outcomes of the forms that were tried on the hand checks
-(`tclsh tests/NAME.tcl`, 2026-12-25, each at the commit that held the
-form) are given in the following table.
+The schematic was first written as drawn, each split device as m fingers
+of the drawn width and C_G as 16 units. The mirror's benches then lost
+their operating points at some points, and which points changed with
+every form that was tried. The forms and their outcomes are listed in the
+following table (2026-12-25).
 
-| devices, C_G | commit | ota_hand | iq_hand | trim_step_hand | mirror_loop_hand |
-|---|---|---|---|---|---|
-| one device of `ng` fingers, `m=16` | d293bd4 | fails, no loop operating point | not run | not run | not run |
-| m fingers, `m=16` | 125e292 | passes | fails, DC sweep stops at 3 of 13 points | fails | passes |
-| m fingers, 16 instances (as committed) | 329ff5a (H1) | passes | passes | fails | fails, the bench probes C_G as one device |
+| devices, C_G | commit | outcome |
+|---|---|---|
+| one device of `ng` fingers, `m=16` | d293bd4 | `tclsh tests/ota_hand.tcl` found no loop operating point |
+| m fingers, `m=16` | 125e292 | iq_hand's DC sweep stopped at 3 of 13 points, trim_step_hand lost code 10 |
+| m fingers, 16 instances | 52b3858 | `signoff run signoff/mirror.toml`: lin, tune, clamp, iq and trim lost 1 to 3 points each, and mirror_loop_hand's hand T0 missed the bench by 11.6 % |
+| m fingers, one instance of m = 16, a 1e14 Ohm shunt on every node | 02d2fe3 | `signoff run signoff/mirror.toml`, stopped after the spec group's runs: 24 runs of lin, tune, tune6, clamp, iq, step and trim gave no value |
+| the study's forms, the dummies, one plate | 0029609 | the run of section 7 |
 
-trim_step_hand failed in every form that was tried: on the content of
-09d0e89 in a scratch copy, writing MP1 and MP2 alone as 4 fingers of
-5/5 um was enough to make the trim bench lose its operating point at code
-10. In the whole run at 52b3858, with C_G as 16 instances CG0 to CG15,
-the benches lin, tune, clamp, iq and trim lost their operating points at
-1 to 3 points each. Each cap_cmim holds a 55 mOhm series resistor, so
-every instance adds a node, and with one instance of m = 16 fewer points
-failed. The benches now put a 1e14 Ohm shunt on every node (*mirror*,
-section 10.2), and the trim bench takes a code that Newton misses
-straight to ngspice's transient operating point. mirror_loop_hand runs
-again, and its loop gain T0 misses its hand value by 11.6 %, which is a
-listed miss (section 9).
-
-The study's hand figures still hold (run H1). The first-stage gain A1 of
-the study's hand run at tt 27 C moved from 90.26 dB (`tclsh
-tests/ota_hand.tcl` on the content of 09d0e89, in a scratch copy) to
-93.13 dB, and its Pelgrom offset sigma stayed at 1.177 mV. The study's
-hand value of C_G is now the symbol's formula for 16 units of 20.4 um,
-whose perimeter is four times that of the single plate.
+Every cap_cmim holds a 55 mOhm series resistor, so each instance of C_G
+adds a node. The kit's PSP models ignore gmin, so ngspice's gmin stepping
+does little, and a point that Newton misses falls through to the
+transient operating point, whose outcome moves with any change of the
+netlist. The bench's convergence and not the circuit is at fault, and a
+schematic written as drawn is left for the whole mirror's layout, whose
+rows will read the extracted netlist.
 
 ## 7. Sign-off
 

@@ -6,10 +6,9 @@ p-channel input pair, IN on its non-inverting input and VC on its inverting
 input, into node G. The compensation capacitor C_G (cap_cmim) is placed from
 G to VSS, and the n-channel sink Mo (gate G, drain SO) is the second stage.
 G rises with IN, and Mo inverts, so the path from IN to S is inverting when
-SO is joined to S. The cell holds no ideal element. This study was made
-before the layout, with the devices as single instances; the layout's
-forms of the devices (split fingers, dummies, C_G in 16 units) and the
-rows on the extracted netlist are given in *mirror_ota layout*.
+SO is joined to S. The cell holds no ideal element. Its layout, the
+dummy devices that the layout added to the schematic and the rows on the
+extracted netlist are given in *mirror_ota layout*.
 
 ## 1. Ports
 
