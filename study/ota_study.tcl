@@ -96,6 +96,10 @@ proc ::ota_study::compose {deck folder} {
     set lines [split [read $fh] \n]
     close $fh
     set copy [file join $folder [file tail $deck]]
+    # The study reads the devices' small-signal values, which ota_ol prints
+    # only with probe = 1; the last .param wins.
+    set end [lsearch -exact $lines ".end"]
+    if {$end >= 0} { set lines [linsert $lines $end ".param probe=1"] }
     set fh [open $copy w]
     puts -nonewline $fh [join [linsert $lines 1 ".include ota_header.sp"] \n]
     close $fh

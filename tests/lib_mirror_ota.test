@@ -96,10 +96,10 @@ test ota-parts-1 {every schematic MOS has its part's pins, total W and L} -body 
     mismatches [schematic]
 } -result {}
 
-test ota-parts-4 {MT one finger short, or MB1 one finger long, is found} -body {
+test ota-parts-4 {MT at half its width, or MB1 at twice its width, is found} -body {
     set text [schematic]
-    list [mismatches [regsub -line {^(XMT .* m=)4$} $text {\13}]] \
-         [mismatches [regsub -line {^(XMB1 .* m=)2$} $text {\13}]]
+    list [mismatches [regsub -line {^(XMT .* m=)2$} $text {\11}]] \
+         [mismatches [regsub -line {^(XMB1 .* m=)1$} $text {\12}]]
 } -result {MT MB1}
 
 test ota-parts-5 {a schematic without MO fails} -body {
@@ -116,16 +116,19 @@ test ota-parts-2 {every MOS of the schematic belongs to a part} -body {
     set bad
 } -result {}
 
-test ota-parts-3 {C_G: the schematic's units equal the array's active units} -body {
-    set units 0
+# The schematic holds C_G as one plate of the array's whole active area,
+# which LVS matches after it merges the array's parallel units.
+test ota-parts-3 {C_G: the schematic's plate area equals the array's active area} -body {
+    set area 0.0
     foreach line [devlines [schematic]] {
         if {[lindex $line 3] ne "cap_cmim"} continue
         if {[lrange $line 1 2] ne {G VSS}} { return "plates [lrange $line 1 2]" }
-        incr units [expr {[catch {param $line m} v] ? 1 : int($v)}]
-        set size [list [param $line w] [param $line l]]
+        set m [expr {[catch {param $line m} v] ? 1 : $v}]
+        set area [expr {$area + $m * [param $line w] * [param $line l]}]
     }
     set xca [devline [part_text cg] XCA]
-    list $units $size [expr {int([param $xca m])}] [list [param $xca w] [param $xca l]]
-} -result {16 {20.4 20.4} 16 {20.4 20.4}}
+    set array [expr {[param $xca m] * [param $xca w] * [param $xca l]}]
+    list [format %.2f $area] [format %.2f $array]
+} -result {6658.56 6658.56}
 
 finish

@@ -76,6 +76,16 @@ proc bench_run {name {params {}} {cells ""}} {
     set folder [file join $::base $name]
     ota_study::prepare $folder tt 27 $p 0 $cells
     set deck [ota_study::compose [file join $::root benches ota_ol.sp] $folder]
+
+    # The stand-in runs without the bench's 1e14 Ohm shunt, whose 12 fA at
+    # 1.2 V would move K by 1.2e-5 at 1 nA, past the checks' 1e-5.
+    set f [open $deck]
+    set text [read $f]
+    close $f
+    if {![regsub -line {^\.options rshunt=\S+$} $text "" text]} { error "ota_ol.sp has no rshunt line" }
+    set f [open $deck w]
+    puts -nonewline $f $text
+    close $f
     set rc [catch {ota_study::run $deck $folder}]
     set f [open [file join $folder ngspice.out]]
     set out [read $f]

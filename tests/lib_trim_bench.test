@@ -485,7 +485,7 @@ test run-false-point "IN held 0.5 V above VC fails as a false operating point" -
 
 # ---- command ----------------------------------------------------------------
 
-set figures {err_pct agree code saturated best_code best_err_pct a_code0 a_code63 trials fallbacks retries sweep_s search_s run_s}
+set figures {err_pct agree code saturated best_code best_err_pct a_code0 a_code63 trials fallbacks sweep_s search_s run_s}
 
 # benches/trim.tcl as signoff starts it, with the SIGNOFF_ variables of
 # SETTINGS (name value ...); the exit code and the output

@@ -35,4 +35,21 @@ Bm2   OUT S I = min({sb_i0}*exp((v(VG2C) - v(S) - {sb_vt})/{sb_nut})*(1 + {sb_no
 Bdd   VDD VSS I = {sb_isup} + {sb_kin}*i(Vm1) + {sb_kg}*(v(VG2C) - v(VC))
 Rbias IBIAS VSS 1meg
 
+
+* ---- nodes that the fixture's node sets name ---------------------------------
+* The real mirror has G and the first stage's inner nodes; here each is a
+* node alone on 1 TOhm, so that a node set on it is not refused.
+Rgnode G VSS 1e12
+x_ota VSS standin_ota_nodes
+.ends
+.subckt standin_ota_nodes VSS
+Rts  TS  VSS 1e12
+Rpb  PB  VSS 1e12
+Rvbn VBN VSS 1e12
+Rvbp VBP VSS 1e12
+Rx1  X1  VSS 1e12
+Ra1  A1  VSS 1e12
+Ra2  A2  VSS 1e12
+Ry1  Y1  VSS 1e12
+Ry2  Y2  VSS 1e12
 .ends

@@ -55,4 +55,21 @@ BCL IN VSS I = {sd_iknee}*(max(V(IN) - V(VC) - {sd_vclamp}, 0)/{sd_nuc}
 
 * ---- bias input -------------------------------------------------------------
 RB IBIAS VSS 500k
+
+* ---- nodes that the fixture's node sets name ---------------------------------
+* The first stage's inner nodes of the real mirror, each a node alone on
+* 1 TOhm here, so that a node set on it is not refused. G is the stand-in's
+* own.
+x_ota VSS standin_ota_nodes
+.ends
+.subckt standin_ota_nodes VSS
+Rts  TS  VSS 1e12
+Rpb  PB  VSS 1e12
+Rvbn VBN VSS 1e12
+Rvbp VBP VSS 1e12
+Rx1  X1  VSS 1e12
+Ra1  A1  VSS 1e12
+Ra2  A2  VSS 1e12
+Ry1  Y1  VSS 1e12
+Ry2  Y2  VSS 1e12
 .ends
