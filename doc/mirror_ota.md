@@ -188,30 +188,60 @@ rows will read the extracted netlist.
 ## 7. Sign-off
 
 The runs behind the figures of this datasheet are listed in the following
-table. Each ran on 2026-12-25 in the worktree of this layout, on two cores
-(`taskset -c 0,1`).
+table. Each ran on 2026-12-25. L1 to S1 ran in the worktree of the
+layout on two cores (`taskset -c 0,1`), with the schematic then written
+as drawn (section 6). W1 ran on main on eight cores.
 
 | run | command | commit | result |
 |---|---|---|---|
 | L1 | `signoff run signoff/mirror.toml --only drc,lvs,pex -v` | a2121a4 | `SIGNOFF PARTIAL`, drc, lvs and pex passed on mirror_core and mirror_ota |
 | F1 | `signoff run signoff/mirror.toml --only drc,lvs -v` in a copy with `tests/faults/ota_output_open.patch` applied, after `make layout netlist` | a2121a4 | lvs failed on mirror_ota only |
-| F2 | as F1, with `tests/faults/comp_cap_removed.patch` | a2121a4 | drc and lvs passed (23 devices) |
-| H1 | `bash tests/run.sh` | 329ff5a | 972 passed, 0 failed, 5 listed misses (trim_step_hand and mirror_loop_hand among them, section 6) |
+| F2 | as F1, with `tests/faults/comp_cap_removed.patch` | a2121a4 | drc and lvs passed |
 | S1 | `signoff sim signoff/mirror.toml loop --schematic --corner tt --at temp=27 --at iin=1e-9 --at gain=0.1 --samples 0` | 943e8fc | phase margin 68.66 deg on the schematic |
+| W1 | `signoff run signoff/mirror.toml`, after `make layout netlist` | 41713c9 | `SIGNOFF OPEN`: drc, lvs, pex and faults (4 of 4) passed, and every item of the spec check passed but the layout items of the whole mirror, which are pending |
 
-The results of L1 for mirror_ota are given in the following table. signoff
-checks both cells of the configuration in one run of the kit's DRC deck and
-extracts them side by side, so the check times cover both cells.
+The results for mirror_ota are given in the following table. signoff
+checks the cells of the configuration in one run of the kit's DRC deck
+and extracts them side by side, so the check times cover every cell.
 
 | check | result | time |
 |---|---|---|
-| drc | no violation in the kit's KLayout deck | 15.3 s (both cells) |
-| lvs | 39 devices and 7 ports match | 2.2 s (both cells); Magic extraction of mirror_ota 1.5 s, netgen 0.1 s |
-| pex | 1670 fF and no resistors of wiring | 2.2 s (both cells) |
+| drc | no violation in the kit's KLayout deck | 7 s in W1 (three cells) |
+| lvs | 24 devices and 7 ports match in W1, after LVS merged the drawn fingers (39 devices in L1, with the schematic as drawn) | 2 s in W1 (three cells) |
+| pex | 1670 fF of wiring and no resistors | 2 s in W1 (three cells) |
 
 `make layout` draws mirror_ota in Magic in 1.1 s, with no Magic DRC error.
 `signoff extract signoff/mirror.toml mirror_ota` writes the netlist that
 the rows of mirror_ota read, `build/extracted/mirror_ota.spice`.
+
+### 7.1 Rows after extraction
+
+The rows ota_gain and ota_offset are binding and read the extracted
+netlist of mirror_ota, with the extracted mirror_core in the bench. The
+first-stage gain of run W1 is given in the following table, in dB, as
+the least over the four points of Iin (1 nA, 1 uA) and gain (0.03, 30)
+at each corner and temperature.
+
+| corner | -40 C | 27 C | 85 C |
+|---|---|---|---|
+| tt | 92.37 | 90.84 | 82.33 |
+| ss | 92.97 | 90.97 | 84.06 |
+| ff | 92.19 | 89.77 | 77.44 |
+
+The least, 77.44 dB at ff, 85 C, Iin 1 nA and gain 0.03, clears the
+row's 70 dB. The offset of run W1 (40 samples at tt, Iin 10 nA, gain 1)
+is given in the following table as the mean minus and plus 3 sigma.
+
+| temperature | mean - 3 sigma | mean + 3 sigma |
+|---|---|---|
+| -40 C | -4.162 mV | 3.723 mV |
+| 27 C | -4.105 mV | 3.669 mV |
+| 85 C | -4.060 mV | 3.639 mV |
+
+Both ends lie within the row's 8.5 mV. The bench `ota_ol` puts a 1e14 Ohm
+shunt on every node, because two of its 36 points (tt, 27 C, Iin 1 uA,
+gain 30 and ss, -40 C, Iin 1 nA, gain 30) found no operating point on the
+extracted netlist without it. The shunt draws 12 fA at 1.2 V.
 
 ## 8. Planted faults
 
@@ -220,12 +250,17 @@ leaves out the wire from Mo's drain to the SO pad, and signoff's lvs
 reports in F1 that port SO lacks Mo's drain. `tests/faults/comp_cap_removed.patch`
 takes C_G out of the schematic and out of the generator's parts, so that
 layout and schematic still agree (F2) and only the loop's phase-margin rows
-can catch it, as their fault entries expect.
+can catch it, as their fault entries expect. In W1 the faults check
+passed with all four entries caught.
 
 ## 9. Not checked
 
-- The rows of mirror_ota (ota_gain, ota_offset) and of the whole mirror
-  were not run on the extracted netlist for this datasheet.
+- The schematic keeps the study's device forms, so the rows of the whole
+  mirror, which read the schematic, do not see the drawn finger widths
+  (section 6). A schematic written as drawn made the mirror's benches
+  lose operating points.
+- LVS merges parallel devices, so it would also pass a layout whose
+  fingers were split otherwise, as long as the totals agree within 1 %.
 - LVS does not show that a guard ring is closed, as for every primitive.
 - Wide-metal spacing rules and LU.b are not measured by an own script.
 - Antenna rules are not run.

@@ -233,6 +233,7 @@ met, dac_leak by more than four decades.
   0.25 V either way.
 - Mismatch was not run. The ladder's INL under mismatch is held by the
   ladder primitive's row ladder_inl_mismatch.
-- The figures of the whole run that signed the rows off are in the
-  closing figures of *CI budget* and the sign-off table; the table above
-  is run E1.
+- The whole run `signoff run signoff/mirror.toml` at 41713c9 on
+  2026-12-25 met the three rows on the extracted netlist with the figures
+  of run E1 to the printed digits (step 0.3666 to 0.43412 mV, INL at most
+  8.15e-6 LSB, selector error 0.498 nV at ff, 85 C).
