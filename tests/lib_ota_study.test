@@ -94,7 +94,7 @@ test ota-prepare-3 {a missing netlist fails} -body {
     ota_study::prepare $folder tt 27 {} 0 [list [file join $folder none.spice]]
 } -returnCodes error -match glob -result {ota_study: no netlist *none.spice (make netlist first)}
 
-test ota-compose-1 {the header follows the deck's title line, the rest unchanged} -body {
+test ota-compose-1 {the header follows the title line, probe = 1 stands before .end} -body {
     set deck [file join [tcltest::temporaryDirectory] ota_deck.sp]
     set fh [open $deck w]; puts -nonewline $fh "title\nVdd VDD 0 1\n.end\n"; close $fh
     set fh [open [ota_study::compose $deck $folder]]
@@ -102,7 +102,7 @@ test ota-compose-1 {the header follows the deck's title line, the rest unchanged
     close $fh
     file delete $deck
     set text
-} -result "title\n.include ota_header.sp\nVdd VDD 0 1\n.end\n"
+} -result "title\n.include ota_header.sp\nVdd VDD 0 1\n.param probe=1\n.end\n"
 
 test ota-compose-2 {a missing deck fails} -body {
     ota_study::compose [file join $folder none.sp] $folder
