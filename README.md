@@ -119,9 +119,11 @@ with `N passed, N failed`.
 signoff starts its simulations on every core that the run is given; the
 own tests run one at a time. To share a machine, pin a run to some cores,
 for example `taskset -c 0,1 make test`. One clean-clone `.ci/run` took
-3324 s on 2 cores at 60c5f50 (`doc/budget.md`, with the seconds of every
-check and bench), against the plan's limit of 3600 s. The trim bench's 129
-runs are the largest share (1944 s of run time). Magic's output goes to
+3622 s on 2 cores at 522fa5f (`doc/budget.md`, with the seconds of every
+check and bench), 22 s over the plan's limit of 3600 s on 2 cores. The
+trim bench's 129 runs (1843 s of run time) and ota_ol's 156 runs on the
+extracted mirror_ota (1296 s, where the bench's 1e14 Ohm shunt sends every
+operating point through gmin stepping) are the largest shares. Magic's output goes to
 `build/log/layout_*.log` and each signoff run's to `build/log/signoff_*.log`.
 
 ## Tools
