@@ -122,8 +122,8 @@ for example `taskset -c 0,1 make test`. One clean-clone `.ci/run` took
 3622 s on 2 cores at 522fa5f (`doc/budget.md`, with the seconds of every
 check and bench), 22 s over the plan's limit of 3600 s on 2 cores. The
 trim bench's 129 runs (1843 s of run time) and ota_ol's 156 runs on the
-extracted mirror_ota (1296 s, where the bench's 1e14 Ohm shunt sends every
-operating point through gmin stepping) are the largest shares. Magic's output goes to
+extracted mirror_ota (1296 s, against 522 s on the schematic before the
+layout) are the largest shares. Magic's output goes to
 `build/log/layout_*.log` and each signoff run's to `build/log/signoff_*.log`.
 
 ## Tools
