@@ -11,9 +11,9 @@ ota_ol: first-stage open-loop gain and offset of mirror_ota at an operating poin
 * output conductance at G, about 1e-12 S at a few nA in the first stage.
 .options reltol=1e-5 abstol=1e-15 vntol=1e-8 gmin=1e-15
 
-* The 1e14 Ohm shunt on every node, as in the mirror's fixture: on the
-* extracted mirror_ota two points of the row found no operating point
-* without it (tt, 27 C and ss, -40 C, gain 30).
+* A 1e14 Ohm shunt on every node: on the extracted mirror_ota two points of
+* the row found no operating point without it (tt, 27 C and ss, -40 C,
+* gain 30). It draws 12 fA at 1.2 V.
 .options rshunt=1e14
 
 * ---- supplies and bias ------------------------------------------------------

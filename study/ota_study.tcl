@@ -244,9 +244,9 @@ proc ::ota_study::hand {} {
     # bias currents: IBIAS, the divider's 1/20 and three units of 1/500
     set iq_hand [expr {$ibias*(1.0 + 1.0/20 + 3.0/500)}]
 
-    # C_G from the cap_cmim symbol's formula, 16 units 20.4 um square
-    set side 20.4e-6
-    set cg [expr {16*($side*$side*1.5e-3 + 4*$side*40e-12)}]
+    # C_G from the cap_cmim symbol's formula, 81.6 um square
+    set side 81.6e-6
+    set cg [expr {$side*$side*1.5e-3 + 4*$side*40e-12}]
     set gm_hand [expr {[dict get $o gm_p2]/$cg}]
 
     # A1 against the closed loop's T0, whose ratio to A1 the package gives

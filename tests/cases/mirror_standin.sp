@@ -35,7 +35,6 @@ Bm2   OUT S I = min({sb_i0}*exp((v(VG2C) - v(S) - {sb_vt})/{sb_nut})*(1 + {sb_no
 Bdd   VDD VSS I = {sb_isup} + {sb_kin}*i(Vm1) + {sb_kg}*(v(VG2C) - v(VC))
 Rbias IBIAS VSS 1meg
 
-
 * ---- nodes that the fixture's node sets name ---------------------------------
 * The real mirror has G and the first stage's inner nodes; here each is a
 * node alone on 1 TOhm, so that a node set on it is not refused.
