@@ -16,8 +16,8 @@ The ports are listed in the symbol's order in the following table.
 |-------|-----------|----------|
 | VDD   | supply    | 3.3 V |
 | VSS   | supply    | ground |
-| IN    | inout     | input current, diode M1, clamp source, OTA + input |
-| OUT   | inout     | output current, drain of M2 |
+| IN    | inout     | input current, diode M1, clamp source, OTA + input. The margin rows hold with 1 pF at IN, the specification's sensor capacitance. More capacitance lowers the margin at 1 nA, and a sensor of a few picofarads misses 45 degrees at gain 0.1. |
+| OUT   | inout     | output current, drain of M2. The rows hold with OUT held at 1.2 V. M2 has no cascode, so A rises with V(OUT), and with OUT below S the current reverses. |
 | VC    | input     | reference for IN, OTA - input, keeper gate, clamp gate |
 | VG2C  | input     | centre of the trim ladder (tap 32), n cascode gates |
 | IBIAS | input     | bias current, 1 uA, taken in once by the OTA's diode MB0 |
